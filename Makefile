@@ -1,0 +1,46 @@
+# meridian-trim
+
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+COSIM_DIR := build/cosim
+COSIM_SOURCES := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+
+CONFIG := signoff/meridian_trim.toml
+
+.PHONY: all cosim test signoff power-up-plot clean
+
+all: cosim
+
+cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
+
+# run the project's own tests
+test: cosim
+	python3 -m pytest -q tests
+
+# run the sign-off, every check at every corner
+signoff: cosim
+	signoff run $(CONFIG)
+
+# run the power-up bench at typical and plot it
+power-up-plot: cosim
+	signoff sim $(CONFIG) power_up --corner tt
+	python3 scripts/plot_power_up.py build doc/power_up_tt.png
+
+# build the d_cosim library
+# vlnggen names its output after the first argument that ends in .v, and
+# exits with status 0 even when Verilator fails. With .sv sources it writes
+# .so and _obj_dir, so the build runs in a fresh folder and the library is
+# checked for and renamed. --x-initial-edge lets a reset that is already low
+# at time zero act on the first evaluation.
+$(COSIM_DIR)/cal_ctrl_cosim.so: $(COSIM_SOURCES) $(VLNGGEN)
+	rm -rf $(COSIM_DIR)/vlnggen
+	mkdir -p $(COSIM_DIR)/vlnggen
+	cd $(COSIM_DIR)/vlnggen && ngspice $(VLNGGEN) -- --top-module cal_ctrl_cosim \
+		--x-initial-edge $(addprefix $(ROOT)/,$(COSIM_SOURCES)) \
+		< /dev/null > build.log 2>&1
+	@test -f $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/build.log; \
+		echo "vlnggen wrote no library"; exit 1; }
+	mv $(COSIM_DIR)/vlnggen/.so $@
+
+clean:
+	rm -rf build/cosim

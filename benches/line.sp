@@ -1,0 +1,31 @@
+meridian-trim line regulation at 1 mA
+
+.include $ROOT/ip/meridian_trim.spice
+.include $ROOT/ip/ea_core.spice
+.include $ROOT/ip/controller.spice
+.param cload=100p
+
+* supply: ramp, calibrate at vdd, then 0.9 V and 1.2 V plateaus
+vsup sup 0 pwl(0 0 10u {vdd} 240u {vdd} 242u 0.9 280u 0.9 282u 1.2 320u 1.2)
+rsup sup VIN 0.5
+vref refs 0 0.12
+rref refs VREF 10k
+vclk clks 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
+rclk clks CLK 1k
+ren VIN EN 10k
+
+* 1 mA once calibration is done
+iload VOUT 0 pwl(0 0 200u 0 202u 1m)
+cl VOUT 0 {cload+1f}
+xdut VIN 0 VOUT VREF CLK EN READY meridian_trim
+xwready READY 0 cparasitic c=20f
+
+.control
+save v(VOUT)
+tran 100n 320u 0 100n
+meas tran v_low avg v(VOUT) from=265u to=280u
+meas tran v_high avg v(VOUT) from=305u to=320u
+let line_mv_per_v = abs(1e3*(v_high - v_low)/0.3)
+echo "line_mv_per_v = $&line_mv_per_v"
+.endc
+.end

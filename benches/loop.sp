@@ -1,0 +1,63 @@
+meridian-trim loop gain and kick
+
+.include $ROOT/ip/ea_core.spice
+.param iload=0 cload=100p
+
+* supply, reference and load
+vsup VIN 0 {vdd}
+vref refs 0 0.12
+rref refs VREF 10k
+iload VOUT 0 {iload}
+cl VOUT 0 {cload+1f}
+
+* regulator in regulation, code 10000
+xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
+xea VIN 0 vbp vbpc vbn vbnc VREF fbx VOUT 0 0 0 0 0 VIN s1 ea_core
+xcmp VIN 0 s1 0 0 cmp comparator
+xdrv VIN 0 s1d gate vbp vbn VIN driver
+xpass VIN VOUT gate VIN pass_device
+xdiv VOUT fb 0 divider
+
+* breaks at the feedback node and at the driver input, each with a voltage
+* and a current injection (Middlebrook), so that loading at either side is exact
+* The driver input lies inside both the outer loop and the Miller loop, so
+* its break sees every loop that the compensation closes.
+vfb fbx fb dc 0 ac 0
+ifb 0 fbx dc 0 ac 0
+vs1 s1d s1 dc 0 ac 0
+is1 0 s1d dc 0 ac 0
+
+* kick
+ikick VOUT 0 pulse(0 {20u+iload/20} 20u 10n 10n 200n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(VOUT) v(fb) v(fbx) v(s1) v(s1d) i(vs1) i(vfb)
+op
+
+* outer loop at the feedback node
+alter vfb acmag=1
+ac dec 20 0.01 1G
+wrdata loop_fb_v.dat v(fb) v(fbx)
+alter vfb acmag=0
+alter ifb acmag=1
+ac dec 20 0.01 1G
+wrdata loop_fb_i.dat i(vfb)
+alter ifb acmag=0
+
+* inner loops at the driver input
+alter vs1 acmag=1
+ac dec 20 0.01 1G
+wrdata loop_s1_v.dat v(s1) v(s1d)
+alter vs1 acmag=0
+alter is1 acmag=1
+ac dec 20 0.01 1G
+wrdata loop_s1_i.dat i(vs1)
+alter is1 acmag=0
+
+* closed-loop kick at 20 us
+tran 10n 80u
+wrdata loop_kick.dat v(VOUT)
+.endc
+.end

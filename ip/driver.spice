@@ -1,0 +1,27 @@
+* Pass-gate driver
+
+.subckt driver VIN VSS s1 gate vbp vbn drv_en
+* transconductor
+xp a s1 VIN VIN sg13_lv_pmos w=20u l=0.3u ng=4 as=2.2p ad=1.8p ps=26u pd=24u
+* near weak inversion up to 100 uA, so that s1 spans about 0.4 V over 0 to 5 mA and stays in the amplifier's range at tt
+
+* folding mirror
+xna a a ns VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnb gate a ns VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 1:1, with its pole above 10 MHz at the 40 nA of no load
+xbl a vbn ns VSS sg13_lv_nmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+* takes about 7 nA ahead of the mirror to soak up the transconductor's leakage; more costs inner-loop margin at no load
+xs ns drv_en VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13u
+* enable, a few mV across it at 100 uA
+
+* gate diode and keeper
+xd gate gate VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13u
+* 1/50 of the pass device, so the pass current is 50 times the driver current and the gate pole follows the output pole
+xpu gate vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+* a few nA that keep the gate up against the mirror's drain leakage
+
+* wire loads
+xw1 a VSS cparasitic c=3f
+xw2 ns VSS cparasitic c=2f
+xw3 gate VSS cparasitic c=5f
+.ends driver

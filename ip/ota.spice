@@ -1,0 +1,38 @@
+* Error amplifier first stage
+
+.subckt ota VIN VSS vbp vbpc vbn vbnc in_fb in_ref f1 f2 s1
+* tail
+xmt tail vbp VIN VIN sg13_lv_pmos w=5u l=2u ng=5 as=0.9p ad=0.75p ps=9u pd=7.5u
+* 1 uA, five fingers of the bias unit so that the ratio holds in weak inversion
+
+* input pair
+xm1 f1 in_fb tail VIN sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=3.0p ps=30u pd=24u
+xm2 f2 in_ref tail VIN sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=3.0p ps=30u pd=24u
+* 40 um2 each for about 0.8 mV offset sigma; weak inversion at 0.5 uA for gm
+
+* folding sinks
+xm3 f1 vbn n3 VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
+xm3s n3 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
+xm4 f2 vbn n4 VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
+xm4s n4 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
+* 0.8 uA each: eight bias-unit fingers, two in series, so the ratio holds and each sink has 32 um2 for matching
+
+* folding cascodes
+xm5 m1 vbnc f1 VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm6 s1 vbnc f2 VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* long for output resistance; gain near 63 dB with the PMOS cascodes below
+
+* low-voltage cascode mirror
+xm7 x1 m1 VIN VIN sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm8 x2 m1 VIN VIN sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* 0.3 uA at the bias density; 12 um2, its offset divided by gm_in/gm_mirror
+xm9 m1 vbpc x1 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm10 s1 vbpc x2 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* wire loads
+xw1 f1 VSS cparasitic c=3f
+xw2 f2 VSS cparasitic c=3f
+xw3 m1 VSS cparasitic c=2f
+xw4 s1 VSS cparasitic c=4f
+xw5 tail VSS cparasitic c=3f
+.ends ota

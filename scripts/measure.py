@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Measurements of the meridian-trim testbenches."""
+
+import os
+import sys
+
+import numpy as np
+
+READY_BAND = (0.594, 0.606)
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A vector that appears in two neighbouring columns under one name is
+    complex (real, imaginary).
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(x) for x in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: non-finite values")
+    table = {names[0]: rows[:, 0]}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            table[name] = rows[:, column]
+            column += 1
+    return table
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
+# loop gain
+
+def middlebrook(voltage_gain, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios."""
+    return (voltage_gain * current_ratio - 1) / (current_ratio + voltage_gain + 2)
+
+
+def loop_gain(v_return, v_inject, i_probe):
+    """Loop gain at a break from its two AC runs.
+
+    Run one drives the series source: v_return and v_inject are the voltages
+    on the return and the injected side. Run two drives a unit current into
+    the injected side: i_probe is the current that then flows from there
+    through the series source into the return side.
+    """
+    voltage_gain = -v_return / v_inject
+    current_ratio = i_probe / (1 - i_probe)
+    return middlebrook(voltage_gain, current_ratio)
+
+
+def crossings(freq, gain):
+    """Frequencies where |gain| crosses 1, interpolated on log axes."""
+    magnitude = np.log10(np.abs(gain))
+    found = []
+    for index in np.nonzero(np.diff(np.sign(magnitude)) != 0)[0]:
+        m0, m1 = magnitude[index], magnitude[index + 1]
+        f0, f1 = np.log10(freq[index]), np.log10(freq[index + 1])
+        found.append((index, 10 ** (f0 + (f1 - f0) * m0 / (m0 - m1))))
+    return found
+
+
+def phase_margin(freq, gain):
+    """Unity-gain frequency and phase margin of a loop gain.
+
+    The phase is unwrapped from the lowest frequency, where a negative
+    feedback loop reads about 0 degrees. At every crossing of unity the
+    phase must have fallen from there; a phase that has risen is reported as
+    a negative margin, and so is a loop that starts near 180 degrees. The
+    worst crossing is returned.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency axis is not increasing")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase0 = phase[0]
+    if abs(phase0) > 30:
+        return float("nan"), -abs(phase0)
+    found = crossings(freq, gain)
+    if not found:
+        raise MeasureError("loop gain never crosses unity in the swept range")
+    worst = None
+    for index, fc in found:
+        f0, f1 = np.log10(freq[index]), np.log10(freq[index + 1])
+        share = (np.log10(fc) - f0) / (f1 - f0)
+        phase_c = phase[index] + share * (phase[index + 1] - phase[index])
+        rise = phase_c - phase0
+        margin = -rise if rise > 0 else 180 + rise
+        if worst is None or margin < worst[1]:
+            worst = (fc, margin)
+    return worst
+
+
+def kick_ratio(time, vout, t_kick, window):
+    """Peak-to-peak of the output in a late window against an early one."""
+    early = (time >= t_kick) & (time < t_kick + window)
+    late = (time >= t_kick + 2 * window) & (time < t_kick + 3 * window)
+    if early.sum() < 3 or late.sum() < 3:
+        raise MeasureError("kick windows hold too few points")
+    span_early = np.ptp(vout[early])
+    if span_early <= 0:
+        raise MeasureError("the kick moved nothing")
+    return np.ptp(vout[late]) / span_early
+
+
+# power-up
+
+def rising_edge(time, signal, level):
+    above = signal > level
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    if edges.size == 0:
+        raise MeasureError("no rising edge")
+    i = edges[0]
+    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+
+
+def value_at(time, signal, t):
+    if t < time[0] or t > time[-1]:
+        raise MeasureError("time outside the run")
+    return float(np.interp(t, time, signal))
+
+
+def ready_time(time, vout, ready, vdd, band=READY_BAND):
+    """Later of READY rising and the output entering the band for good."""
+    t_pin = rising_edge(time, ready, vdd / 2)
+    outside = (vout < band[0]) | (vout > band[1])
+    if outside[-1]:
+        return float(time[-1]), t_pin
+    last = np.nonzero(outside)[0]
+    t_band = time[last[-1] + 1] if last.size else time[0]
+    return float(max(t_pin, t_band)), t_pin
+
+
+def code_at(time, bits, t, vdd):
+    """Trim code from its bit waveforms, least significant bit first."""
+    return sum((value_at(time, bit, t) > vdd / 2) << k for k, bit in enumerate(bits))
+
+
+def best_code(time, difference, t_first, step, count=32):
+    """Code of a forced sweep that leaves the least input difference."""
+    samples = [abs(value_at(time, difference, t_first + step * (k + 1) - step / 12)) for k in range(count)]
+    return int(np.argmin(samples)), float(min(samples))
+
+
+# benches
+
+def bench_loop(folder):
+    results = {}
+    for name, label in (("fb", ""), ("s1", "inner_")):
+        path_v = os.path.join(folder, f"loop_{name}_v.dat")
+        path_i = os.path.join(folder, f"loop_{name}_i.dat")
+        voltage, current = read_table(path_v), read_table(path_i)
+        freq = column(voltage, "frequency", path_v)
+        if not np.allclose(freq, column(current, "frequency", path_i)):
+            raise MeasureError(f"{name}: the two runs have different frequencies")
+        names = [n for n in voltage if n != "frequency"]
+        if len(names) != 2:
+            raise MeasureError(f"{path_v}: expected the return and the injected voltage")
+        gain = loop_gain(voltage[names[0]], voltage[names[1]], current[[n for n in current if n != "frequency"][0]])
+        fc, margin = phase_margin(freq, gain)
+        results[f"{label}ugf_khz"] = fc / 1e3
+        results[f"{label}pm_deg"] = margin
+    kick = read_table(os.path.join(folder, "loop_kick.dat"))
+    results["kick_ratio"] = kick_ratio(column(kick, "time"), column(kick, "v(vout)"), 20e-6, 20e-6)
+    return results
+
+
+def bench_power_up(folder):
+    path = os.path.join(folder, "power_up.dat")
+    table = read_table(path)
+    time = column(table, "time", path)
+    vdd = float(np.max(column(table, "v(sup)", path)))
+    vout = column(table, "v(vout)", path)
+    t_ready, t_pin = ready_time(time, vout, column(table, "v(ready)", path), vdd)
+    t_pass = rising_edge(time, column(table, "v(xdut.pass_en)", path), vdd / 2)
+    after = time >= t_pass
+    return {
+        "t_ready_us": 1e6 * t_ready,
+        "vout_at_ready_mv": 1e3 * value_at(time, vout, t_pin),
+        "vout_peak_mv": 1e3 * float(np.max(vout[after])),
+    }
+
+
+def bench_accuracy(folder):
+    path = os.path.join(folder, "accuracy.dat")
+    table = read_table(path)
+    time = column(table, "time", path)
+    vdd = float(np.max(column(table, "v(sup)", path)))
+    bits = [column(table, f"v(t{k})", path) for k in range(5)]
+    code = code_at(time, bits, 440e-6, vdd)
+    difference = column(table, "v(xea.in_fb)", path) - column(table, "v(xea.in_ref)", path)
+    best, residual = best_code(time, difference, 460e-6, 12e-6)
+    return {
+        "code": code,
+        "best_code": best,
+        "best_residual_mv": 1e3 * residual,
+        "code_error_lsb": abs(code - best),
+    }
+
+
+BENCHES = {"loop": bench_loop, "power_up": bench_power_up, "accuracy": bench_accuracy}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    print(f"measure.py: {argv[1]} in {folder}", file=sys.stderr)
+    try:
+        results = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

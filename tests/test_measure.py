@@ -1,0 +1,223 @@
+"""Tests of the testbench measurements against signals with known answers."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+
+def two_pole(freq, gain, p1, p2):
+    s = 2j * np.pi * freq
+    return gain / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def exact_margin(gain, p1, p2):
+    # solve |T| = 1 by bisection on a log axis
+    lo, hi = math.log10(p1), 12.0
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        f = 10 ** mid
+        if abs(two_pole(np.array([f]), gain, p1, p2)[0]) > 1:
+            lo = mid
+        else:
+            hi = mid
+    fc = 10 ** lo
+    phase = -math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    return fc, 180 + phase
+
+
+FREQ = np.logspace(-2, 9, 1101)
+
+
+def write(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+# reading
+
+def test_read_table_real_and_complex(tmp_path):
+    path = tmp_path / "a.dat"
+    write(path, ["frequency", "v(A)", "v(A)", "i(v1)"], [[1, 2, 3, 4], [10, 5, 6, 7], [100, 8, 9, 10]])
+    table = measure.read_table(str(path))
+    assert np.allclose(table["frequency"], [1, 10, 100])
+    assert np.allclose(table["v(a)"], [2 + 3j, 5 + 6j, 8 + 9j])
+    assert np.allclose(table["i(v1)"], [4, 7, 10])
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "none.dat"))
+
+
+def test_read_table_garbled(tmp_path):
+    path = tmp_path / "g.dat"
+    path.write_text("time v(x)\n0 1\n1e-6 abc\n2e-6 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_read_table_ragged(tmp_path):
+    path = tmp_path / "r.dat"
+    path.write_text("time v(x)\n0 1\n1e-6 2 5\n2e-6 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+# loop gain
+
+@pytest.mark.parametrize("p2", [3e4, 1e5, 1e6])
+def test_phase_margin_two_pole(p2):
+    gain, p1 = 1000.0, 100.0
+    fc, margin = measure.phase_margin(FREQ, two_pole(FREQ, gain, p1, p2))
+    fc_exact, margin_exact = exact_margin(gain, p1, p2)
+    assert fc == pytest.approx(fc_exact, rel=0.02)
+    assert margin == pytest.approx(margin_exact, abs=0.5)
+
+
+def test_phase_margin_rising_phase_is_negative():
+    # a right-half-plane pole makes the phase rise towards +90 degrees
+    s = 2j * np.pi * FREQ
+    rising = 1000.0 / (1 - s / (2 * np.pi * 100.0))
+    fc, margin = measure.phase_margin(FREQ, rising)
+    assert margin < 0
+    assert fc == pytest.approx(1e5, rel=0.05)
+
+
+def test_phase_margin_positive_feedback_is_negative():
+    fc, margin = measure.phase_margin(FREQ, -two_pole(FREQ, 1000.0, 100.0, 1e6))
+    assert margin <= -150
+
+
+def synthetic(points_mag, points_phase):
+    # magnitude (dB) and phase (degrees) at given frequencies, straight lines between
+    logf = np.log10(FREQ)
+    mag = np.interp(logf, [math.log10(f) for f, _ in points_mag], [m for _, m in points_mag])
+    phase = np.interp(logf, [math.log10(f) for f, _ in points_phase], [p for _, p in points_phase])
+    return 10 ** (mag / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first,last", [(-100.0, -170.0), (-170.0, -100.0)])
+def test_phase_margin_takes_the_worst_crossing_in_either_order(first, last):
+    # unity at 1e4 Hz, back above unity near 1e5 Hz, unity again at 1e6 Hz
+    mag = [(1e-2, 60), (1e4, 0), (3e4, -6), (1e5, 6), (1e6, 0), (1e9, -60)]
+    phase = [(1e-2, 0), (1e2, -90), (1e4, first), (1e6, last), (1e9, -270)]
+    fc, margin = measure.phase_margin(FREQ, synthetic(mag, phase))
+    assert margin == pytest.approx(10.0, abs=1.0)
+    assert fc == pytest.approx(1e6 if last < first else 1e4, rel=0.05)
+
+
+def test_phase_margin_needs_a_crossing():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQ, np.full(FREQ.shape, 0.5 + 0j))
+
+
+def test_phase_margin_needs_increasing_frequency():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQ[::-1], two_pole(FREQ[::-1], 1000.0, 100.0, 1e5))
+
+
+def test_middlebrook_recovers_a_loaded_loop():
+    # forward gain a with return-side impedance za into an input impedance zb
+    s = 2j * np.pi * FREQ
+    a = two_pole(FREQ, 1000.0, 100.0, 1e6)
+    za = 1e5 / (1 + s * 1e5 * 1e-12)
+    zb = 1 / (s * 2e-12) + 1e3
+    true = a * zb / (za + zb)
+    # run one: unit series source, return side v_a, injected side v_b = v_a + 1
+    v_b = 1 / (1 + a + za / zb)
+    v_a = v_b - 1
+    # run two: unit current into the injected side
+    v = 1 / (1 / zb + (1 + a) / za)
+    i_probe = v * (1 + a) / za
+    got = measure.loop_gain(v_a, v_b, i_probe)
+    assert np.allclose(got, true, rtol=1e-9)
+    # voltage injection alone is wrong here, so the test can tell the two apart
+    assert not np.allclose(-v_a / v_b, true, rtol=1e-2)
+
+
+def test_kick_ratio():
+    time = np.linspace(0, 80e-6, 8001)
+    t = np.clip(time - 20e-6, 0, None)
+    ringing = 0.6 + 0.01 * np.exp(-t / 5e-6) * np.sin(2 * np.pi * 1e5 * t)
+    steady = 0.6 + 0.01 * np.sin(2 * np.pi * 1e5 * t) * (time > 20e-6)
+    assert measure.kick_ratio(time, ringing, 20e-6, 20e-6) < 0.01
+    assert measure.kick_ratio(time, steady, 20e-6, 20e-6) == pytest.approx(1.0, rel=0.02)
+
+
+def test_kick_ratio_needs_a_response():
+    time = np.linspace(0, 80e-6, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_ratio(time, np.full(time.shape, 0.6), 20e-6, 20e-6)
+
+
+# power-up
+
+def power_up(t_ready, t_settle, final=0.6):
+    time = np.linspace(0, 260e-6, 26001)
+    ready = np.where(time > t_ready, 1.0, 0.0)
+    vout = np.where(time < 140e-6, 0.0, final - 0.1 * np.exp(-(time - 140e-6) / 1e-6))
+    vout = np.where((time >= 140e-6) & (time < t_settle), 0.57, vout)
+    return time, vout, ready
+
+
+def test_ready_time_waits_for_the_output():
+    time, vout, ready = power_up(170e-6, 186e-6)
+    t_ready, t_pin = measure.ready_time(time, vout, ready, 1.0)
+    assert t_pin == pytest.approx(170e-6, abs=0.02e-6)
+    assert t_ready == pytest.approx(186e-6, abs=0.05e-6)
+
+
+def test_ready_time_waits_for_the_pin():
+    time, vout, ready = power_up(200e-6, 150e-6)
+    t_ready, _ = measure.ready_time(time, vout, ready, 1.0)
+    assert t_ready == pytest.approx(200e-6, abs=0.02e-6)
+
+
+def test_ready_time_output_out_of_band():
+    time, vout, ready = power_up(170e-6, 150e-6, final=0.62)
+    t_ready, _ = measure.ready_time(time, vout, ready, 1.0)
+    assert t_ready == pytest.approx(260e-6)
+
+
+def test_ready_time_without_ready():
+    time, vout, _ = power_up(170e-6, 150e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_time(time, vout, np.zeros(time.shape), 1.0)
+
+
+# forced code sweep
+
+def sweep(best, held):
+    time = np.linspace(0, 850e-6, 85001)
+    code = np.clip(np.floor((time - 460e-6) / 12e-6), -1, 31)
+    difference = np.where(code < 0, 0.0, 0.6e-3 * (code - best) + 0.1e-3)
+    bits = [np.where(time < 460e-6, ((held >> k) & 1) * 1.0, ((np.maximum(code, 0).astype(int) >> k) & 1) * 1.0) for k in range(5)]
+    return time, difference, bits
+
+
+@pytest.mark.parametrize("best,held", [(13, 13), (13, 16), (0, 31), (31, 0)])
+def test_code_error(best, held):
+    time, difference, bits = sweep(best, held)
+    assert measure.code_at(time, bits, 440e-6, 1.0) == held
+    found, residual = measure.best_code(time, difference, 460e-6, 12e-6)
+    assert found == best
+    assert residual == pytest.approx(0.1e-3, rel=1e-3)
+
+
+def test_main_without_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "loop"]) == 2
+
+
+def test_main_with_empty_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in ("loop", "power_up", "accuracy"):
+        assert measure.main(["measure.py", bench]) == 1
