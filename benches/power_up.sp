@@ -38,11 +38,11 @@ meas tran vout_end avg v(VOUT) from=240u to=260u
 let vout_mv = 1e3*vout_end
 echo "vout_mv = $&vout_mv"
 let half = 0.5*vecmax(v(sup))
-meas tran b0 find v(xdut.t0) at=260u
-meas tran b1 find v(xdut.t1) at=260u
-meas tran b2 find v(xdut.t2) at=260u
-meas tran b3 find v(xdut.t3) at=260u
-meas tran b4 find v(xdut.t4) at=260u
+meas tran b0 find v(xdut.t0) at=255u
+meas tran b1 find v(xdut.t1) at=255u
+meas tran b2 find v(xdut.t2) at=255u
+meas tran b3 find v(xdut.t3) at=255u
+meas tran b4 find v(xdut.t4) at=255u
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half)
 echo "code = $&code"
 .endc

@@ -28,11 +28,11 @@ let half = 0.5*vecmax(v(sup))
 meas tran vout_end avg v(VOUT) from=1.28m to=1.3m
 let vout_mv = 1e3*vout_end
 echo "vout_mv = $&vout_mv"
-meas tran b0 find v(xdut.t0) at=1.3m
-meas tran b1 find v(xdut.t1) at=1.3m
-meas tran b2 find v(xdut.t2) at=1.3m
-meas tran b3 find v(xdut.t3) at=1.3m
-meas tran b4 find v(xdut.t4) at=1.3m
+meas tran b0 find v(xdut.t0) at=1.29m
+meas tran b1 find v(xdut.t1) at=1.29m
+meas tran b2 find v(xdut.t2) at=1.29m
+meas tran b3 find v(xdut.t3) at=1.29m
+meas tran b4 find v(xdut.t4) at=1.29m
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half)
 echo "code = $&code"
 .endc

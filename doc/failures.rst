@@ -58,3 +58,70 @@ cascodes ran at three times their design current. The sinks and the tail are
 now made of bias-unit fingers (1 um wide, 2 um long, two in series for the
 sinks), and the cascodes are 4 um long. The gain rose to about 63 dB and the
 load regulation at tt from 22 mV to 1.6 mV over 0 to 5 mA (ideal bias).
+
+Output overshoot when the pass device is enabled
+------------------------------------------------
+
+With no load and 0 pF the output jumped to 951 mV when the pass device was
+enabled (power_up at tt, ideal bias and reset). The Miller capacitor's VOUT
+side floated during calibration and sat near s1, and when its switch closed
+its charge went onto the bare output. The driver also fought the pass gate
+pull-up for the half clock period between drv_en and pass_en while the loop
+was still open. The switch now sits on the s1 side, the plate at VOUT is
+wired, and the s1-side plate is precharged to VIN during calibration, so the
+driver starts from off and the amplifier slews s1 down into the soft start.
+The controller releases the pull-up half a clock period before drv_en, while
+the gate diode holds the pass device off. The peak fell to 599 mV at 0 and
+100 pF.
+
+Output low when READY rises at 5 mA
+-----------------------------------
+
+After that change the output at 5 mA was 587.7 mV when READY rose, three
+clock periods after enable (power_up at tt, ideal bias and reset). The
+amplifier first slews s1 down by about 0.3 V into the 10 pF Miller capacitor,
+then VOUT follows the filtered reference with the 38 kHz loop's time
+constant. The soft start now lasts five clock periods, and the output at READY
+reads 594.6 mV at 5 mA (same run conditions). The margin is small, so the
+row output_at_ready is checked at every corner in the next release.
+
+Inner-loop margin at 0 pF
+-------------------------
+
+Broken at the driver input, the inner loop read 41.8 degrees at 1 mA and
+0 pF (loop at tt, ideal bias). The inner loop crosses near 250 MHz there. Its
+flat gain is the pass device's intrinsic gain, and the 5 kohm switch in series
+with the Miller capacitor forms a pole with the driver's input capacitance
+close to that crossover. An on-chip capacitor at VOUT (0.5 to 5 pF) made it
+worse (34 to 38 degrees). The switch was widened four times (about 1.3 kohm)
+and the gate diode doubled, so the pass device mirrors 25 times the driver
+current in place of 50. The worst of the ten load points is now 47.7 degrees
+at tt (ideal bias).
+
+Trim step too coarse
+--------------------
+
+The trim bench read a step of 0.82 mV at tt, against 0.7 mV that must hold at
+ff_hot. Each unit was three 0.3 um by 9 um devices in series, about 6 nA. A
+fourth device in series cut the unit to 1/60 of the bias unit, and the step
+at tt to 0.61 mV with a span of 9.4 mV each side (ideal bias).
+
+Load transients
+---------------
+
+A 0.1 to 5 mA step with 2 us edges and 100 pF gives 267 mV of undershoot and
+312 mV of overshoot (load_step at tt, ideal bias), against 150 mV. With the
+Miller capacitor on s1, s1 and VOUT move together at these speeds, and the
+driver transconductor needs s1 to move by its whole gate-source change
+between 4 and 200 uA (at least n UT ln 50, about 0.14 V, more in moderate
+inversion) before the pass device carries the new load. The first stage is
+far too slow to help within the edge. Attempts, each a schematic run at tt
+with the ideal bias:
+
+1. The Miller capacitor into the output-side folding node (f2) in place of
+   s1, so that the output's displacement current drives s1 through the
+   cascode with gain. The inner loop became unstable at nine of the ten load
+   points (margin down to -53 degrees) and the kick did not decay.
+
+The rows stay in the pending list. The lever left is a driver with voltage
+gain ahead of the gate, so that s1 moves a fraction of the gate swing.

@@ -16,7 +16,8 @@ xs ns drv_en VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=1
 
 * gate diode and keeper
 xd gate gate VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13u
-* 1/50 of the pass device, so the pass current is 50 times the driver current and the gate pole follows the output pole
+* 1/50 of the pass device, so the pass current is 50 times the driver current and the gate pole
+* follows the output pole. 1/25 gains inner-loop margin but starves the mirror at 0.9 V and 5 mA.
 xpu gate vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 * a few nA that keep the gate up against the mirror's drain leakage
 

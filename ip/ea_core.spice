@@ -10,11 +10,19 @@ xsw VIN VSS vref fb cal in_ref in_fb cal_switch
 xinv cal_n cal VIN VSS sg13g2_inv_1
 
 * Miller capacitor
-xmc cm s1 cap_cmim w=82u l=82u
+xmc vout cm cap_cmim w=82u l=82u
 * 10 pF puts the outer crossover near 30 kHz, below the 95 kHz output pole at no load and 100 pF
-xcn vout cal_n cm VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.9p ps=5.8u pd=7.6u
-xcp vout cal cm VIN sg13_lv_pmos w=4u l=0.13u ng=2 as=0.7p ad=0.9p ps=5.8u pd=7.6u
-* about 5 kohm on, the nulling resistor; open in calibration so that s1 stays a small node for the comparator
+xcn cm cal_n s1 VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=2.6p ad=3.2p ps=21u pd=25u
+xcp cm cal s1 VIN sg13_lv_pmos w=16u l=0.13u ng=8 as=2.6p ad=3.2p ps=21u pd=25u
+* About 1.3 kohm on. A higher nulling resistance puts a pole with the driver input capacitance
+* close to the inner-loop crossover at 0 pF. Open in calibration so that s1 stays a small node
+* for the comparator.
+
+* precharge the Miller plate
+xpre cm cal_n VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* The plate is held at VIN during calibration. When the switch closes it lifts s1 to the top, so the
+* driver starts from off and the amplifier slews s1 down into the soft start instead of dumping the
+* plate's charge onto VOUT.
 
 * wire loads
 xw1 cm VSS cparasitic c=20f

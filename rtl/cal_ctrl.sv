@@ -16,7 +16,7 @@ module cal_ctrl #(
 );
 
     localparam int SETTLE_CYCLES = 2;
-    localparam int SOFT_START_CYCLES = 3;
+    localparam int SOFT_START_CYCLES = 5;
 
     typedef enum logic [2:0] {
         RESET,
@@ -28,7 +28,7 @@ module cal_ctrl #(
     } state_t;
 
     state_t      state;
-    logic [1:0]  count;
+    logic [2:0]  count;
     logic [2:0]  bit_index;
     logic [1:0]  reset_sync;
     logic        reset_sync_n;
@@ -62,11 +62,11 @@ module cal_ctrl #(
                 end
 
                 SETTLE: begin
-                    if (count == 2'(SETTLE_CYCLES - 1)) begin
+                    if (count == 3'(SETTLE_CYCLES - 1)) begin
                         state     <= SEARCH;
                         bit_index <= 3'd4;
                     end else begin
-                        count <= count + 2'd1;
+                        count <= count + 3'd1;
                     end
                 end
 
@@ -92,11 +92,11 @@ module cal_ctrl #(
                 end
 
                 SOFT_START: begin
-                    if (count == 2'(SOFT_START_CYCLES - 1)) begin
+                    if (count == 3'(SOFT_START_CYCLES - 1)) begin
                         state <= DONE;
                         ready <= 1'b1;
                     end else begin
-                        count <= count + 2'd1;
+                        count <= count + 3'd1;
                     end
                 end
 
@@ -108,8 +108,9 @@ module cal_ctrl #(
     end
 
     // Launch the half-cycle controls on the falling edge
-    // pass_en follows drv_en by half a clock period, so the driver holds the
-    // pass gate before the pull-up is released.
+    // Release the pass gate half a clock period ahead of drv_en. The gate
+    // diode then holds the pass device off, and the driver never fights the
+    // pull-up while the loop is still open.
     always_ff @(negedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             az_hold   <= 1'b1;
@@ -119,7 +120,7 @@ module cal_ctrl #(
             az_hold   <= (state == RESET) || (state == SETTLE);
             az_window <= (state == RESET) || (state == SETTLE)
                          || ((state == SEARCH) && (bit_index != 3'd0));
-            pass_en   <= drv_en;
+            pass_en   <= drv_en || ((state == SEARCH) && (bit_index == 3'd0));
         end
     end
 

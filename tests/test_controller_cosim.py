@@ -37,7 +37,7 @@ RESET_RELEASE = 20e-6
 SETTLE_CYCLES = 2
 SEARCH_CYCLES = 5
 ENABLE_CYCLES = 1
-SOFT_START_CYCLES = 3
+SOFT_START_CYCLES = 5
 
 # The clock phase and the two-flop synchroniser bring the first controller
 # edge to the third rising edge after rst_n, at most 30 us after it.
@@ -235,8 +235,9 @@ def test_calibration_sequence(tmp_path, capsys, target):
     # check the reset state before the search
     for name in ["cal", "cmp_en"]:
         assert high(name, 0.1e-6, edge(enable_edge) - EDGE_SLACK), f"{name} is not high before enable"
-    for name in ["drv_en", "pass_en", "ready"]:
+    for name in ["drv_en", "ready"]:
         assert low(name, 0.1e-6, edge(enable_edge) - EDGE_SLACK), f"{name} is not low before enable"
+    assert low("pass_en", 0.1e-6, edge(enable_edge) - PERIOD / 2 - EDGE_SLACK), "pass_en is not low before enable"
     for moment in np.arange(1e-6, edge(settle_end + 1) - EDGE_SLACK, PERIOD / 2):
         assert code_at(moment) == 0b10000, f"trim is {code_at(moment):05b} at {moment * 1e6:.2f} us"
 
@@ -263,8 +264,8 @@ def test_calibration_sequence(tmp_path, capsys, target):
     drv_time, pass_time, ready_time = drv_rises[0], pass_rises[0], ready_rises[0]
     assert 0 < drv_time - edge(enable_edge) < EDGE_SLACK, \
         f"drv_en rises at {drv_time * 1e6:.3f} us, not at the enable edge {edge(enable_edge) * 1e6:.3f} us"
-    assert pass_time > drv_time + EDGE_SLACK, "pass_en does not rise after drv_en"
-    assert pass_time < edge(enable_edge + 1), "pass_en does not rise within the enable cycle"
+    assert 0 < pass_time - (edge(enable_edge) - PERIOD / 2) < EDGE_SLACK, \
+        "pass_en does not rise half a clock period ahead of drv_en"
     for name in ["cal", "cmp_en"]:
         edges_down = falls(name)
         assert len(edges_down) == 1 and 0 < edges_down[0] - edge(enable_edge) < EDGE_SLACK, \
