@@ -27,9 +27,6 @@ ifb 0 fbx dc 0 ac 0
 vs1 s1d s1 dc 0 ac 0
 is1 0 s1d dc 0 ac 0
 
-* kick
-ikick VOUT 0 pulse(0 {20u+iload/20} 20u 10n 10n 200n 1)
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -56,8 +53,5 @@ ac dec 20 0.01 1G
 wrdata loop_s1_i.dat i(vs1)
 alter is1 acmag=0
 
-* closed-loop kick at 20 us
-tran 10n 80u
-wrdata loop_kick.dat v(VOUT)
 .endc
 .end

@@ -20,8 +20,9 @@ the test or run that covers it. A row whose test is listed in
        inner loop through cascode, mirror, driver and pass device that rings
        from 0.1 mA up, and at 0 pF.
      - Blocks rows
-     - The capacitor goes from VOUT to s1, in series with a switch whose
-       on-resistance is the nulling resistor. The push-pull driver of the
+     - The capacitor goes from VOUT to s1, in series with a switch on the
+       s1 side whose on-resistance (about 1.3 kohm) is the nulling
+       resistor. The push-pull driver of the
        plan was replaced by a current-mode driver whose gate node is the
        diode of a 1:50 mirror of the pass device, so the gate pole follows
        the output pole. The hand analysis is in the compensation note.
@@ -41,8 +42,10 @@ the test or run that covers it. A row whose test is listed in
    * - R3
      - The trim step and span contradicted each other.
      - Blocks ``vout_calibrated``
-     - Unit of 1/45 of the bias unit (about 4.4 nA), sized for a step of at
-       most 0.7 mV at ff_hot and a span of at least 7.7 mV at ss_cold.
+     - Unit of 1/60 of the bias unit (about 3.3 nA at tt), sized for a step
+       of at most 0.7 mV at ff_hot and a span of at least 7.7 mV at ss_cold.
+       At tt the step is 0.61 mV and the span 9.4 mV (trim bench,
+       schematic).
      - ``trim`` bench, rows ``trim_step`` and ``trim_span``.
    * - R4
      - The divider's rhigh mismatch was four to nine times its budget.
@@ -62,8 +65,12 @@ the test or run that covers it. A row whose test is listed in
    * - R6
      - Turning the pass device on with VOUT at 0 drove VOUT toward VIN.
      - Unbounded overshoot
-     - Soft start: the reference seen by the loop rises through an rhigh
-       and cap_cmim filter after calibration, and READY follows it.
+     - Soft start: the reference seen by the loop drops near VSS when
+       calibration ends and rises through an rhigh and cap_cmim filter. The
+       s1-side plate of the Miller capacitor is precharged to VIN, so the
+       driver starts from off, and the pass gate pull-up is released half a
+       clock period ahead of the driver. READY rises five clock periods
+       after enable.
      - ``power_up`` bench, row ``output_peak`` (at most 660 mV) at 0 and
        100 pF.
    * - R7

@@ -21,6 +21,21 @@ xd gate gate VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13
 xpu gate vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 * a few nA that keep the gate up against the mirror's drain leakage
 
+* cancel the leakage at the gate
+xnr lk VSS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* an off copy of xnb, which leaks about 70 nA at ff_hot
+xpr lp VIN VIN VIN sg13_lv_pmos w=20u l=0.3u ng=4 as=2.2p ad=1.8p ps=26u pd=24u
+xnl1 lp lp VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnl2 lk lp VSS VSS sg13_lv_nmos w=8u l=1u ng=8 as=1.4p ad=1.4p ps=11u pd=11u
+* an off copy of xp, whose 8 nA at ff_hot is taken eight times
+xplk lk lk VIN VIN sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpk gate lk VIN VIN sg13_lv_pmos w=2u l=1u ng=2 as=0.5p ad=0.5p ps=3.4u pd=3.4u
+* The leakage copies are mirrored into the gate, so the diode and the 50 times larger pass
+* device do not carry them. Without them VOUT rose to 1.09 V at ff_hot with no load. The copy
+* of xp is scaled up because the amplifier's gain falls away within about 0.1 V of VIN, and at
+* ff_hot xp still conducts there. The copies carry only pA at tt, where they leave the inner loop
+* as it was.
+
 * wire loads
 xw1 a VSS cparasitic c=3f
 xw2 ns VSS cparasitic c=2f

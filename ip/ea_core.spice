@@ -19,10 +19,11 @@ xcp cm cal s1 VIN sg13_lv_pmos w=16u l=0.13u ng=8 as=2.6p ad=3.2p ps=21u pd=25u
 * for the comparator.
 
 * precharge the Miller plate
-xpre cm cal_n VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
-* The plate is held at VIN during calibration. When the switch closes it lifts s1 to the top, so the
-* driver starts from off and the amplifier slews s1 down into the soft start instead of dumping the
-* plate's charge onto VOUT.
+xpre VIN cal cm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* The plate is held a threshold below VIN during calibration. When the switch closes it lifts s1
+* near the driver's turn-on point, so the soft start begins at once without dumping the plate's
+* charge onto VOUT. An NMOS follower, because with the plate at VIN the off PMOS of the wide switch
+* leaked into s1 at ff_hot and shifted the held code from 15 to 18.
 
 * wire loads
 xw1 cm VSS cparasitic c=20f

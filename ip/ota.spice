@@ -23,9 +23,10 @@ xm6 s1 vbnc f2 VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * long for output resistance; gain near 63 dB with the PMOS cascodes below
 
 * low-voltage cascode mirror
-xm7 x1 m1 VIN VIN sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xm8 x2 m1 VIN VIN sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-* 0.3 uA at the bias density; 12 um2, its offset divided by gm_in/gm_mirror
+xm7 x1 m1 VIN VIN sg13_lv_pmos w=12u l=4u ng=2 as=1.8p ad=1.8p ps=14u pd=14u
+xm8 x2 m1 VIN VIN sg13_lv_pmos w=12u l=4u ng=2 as=1.8p ad=1.8p ps=14u pd=14u
+* 48 um2 for matching. Wide, so that with s1 near VIN they leave little drop in triode and s1
+* can rise to within 0.1 V of VIN, where the driver is off.
 xm9 m1 vbpc x1 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm10 s1 vbpc x2 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 

@@ -185,9 +185,13 @@ def bench_loop(folder):
         fc, margin = phase_margin(freq, gain)
         results[f"{label}ugf_khz"] = fc / 1e3
         results[f"{label}pm_deg"] = margin
-    kick = read_table(os.path.join(folder, "loop_kick.dat"))
-    results["kick_ratio"] = kick_ratio(column(kick, "time"), column(kick, "v(vout)"), 20e-6, 20e-6)
     return results
+
+
+def bench_kick(folder):
+    path = os.path.join(folder, "loop_kick.dat")
+    kick = read_table(path)
+    return {"kick_ratio": kick_ratio(column(kick, "time", path), column(kick, "v(vout)", path), 20e-6, 20e-6)}
 
 
 def bench_power_up(folder):
@@ -223,7 +227,7 @@ def bench_accuracy(folder):
     }
 
 
-BENCHES = {"loop": bench_loop, "power_up": bench_power_up, "accuracy": bench_accuracy}
+BENCHES = {"loop": bench_loop, "kick": bench_kick, "power_up": bench_power_up, "accuracy": bench_accuracy}
 
 
 def main(argv):

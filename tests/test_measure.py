@@ -219,5 +219,5 @@ def test_main_without_run_folder(monkeypatch):
 
 def test_main_with_empty_run_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for bench in ("loop", "power_up", "accuracy"):
+    for bench in ("loop", "kick", "power_up", "accuracy"):
         assert measure.main(["measure.py", bench]) == 1

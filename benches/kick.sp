@@ -1,0 +1,33 @@
+meridian-trim closed-loop current kick
+
+.include $ROOT/ip/ea_core.spice
+.param iload=0 cload=100p
+
+* supply, reference and load
+vsup VIN 0 {vdd}
+vref refs 0 0.12
+rref refs VREF 10k
+iload VOUT 0 {iload}
+cl VOUT 0 {cload+1f}
+
+* regulator in regulation, code 10000
+xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
+xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT 0 0 0 0 0 VIN s1 ea_core
+xcmp VIN 0 s1 0 0 cmp comparator
+xdrv VIN 0 s1 gate vbp vbn VIN driver
+xpass VIN VOUT gate VIN pass_device
+xdiv VOUT fb 0 divider
+
+* current kick
+ikick VOUT 0 pulse(0 {20u+iload/20} 20u 10n 10n 200n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(VOUT)
+
+* kick the closed loop at 20 us
+tran 10n 80u
+wrdata loop_kick.dat v(VOUT)
+.endc
+.end

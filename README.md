@@ -1,0 +1,140 @@
+# meridian-trim
+
+meridian-trim is a capacitorless low-dropout regulator for the analog island
+of an implantable stimulator on IHP SG13G2. It delivers 0.6 V at 0 to 5 mA
+from a 0.9 to 1.2 V rail, stable with 0 to 100 pF on its output. At power-up
+it trims its own error-amplifier offset with a five-bit successive-approximation
+search, in which the open-loop amplifier serves as its own comparator, and
+only then turns the pass device on.
+
+This is the first cut: every block exists as transistors on the kit's
+sg13_lv devices, rhigh and cap_cmim, and the whole regulator starts,
+calibrates and regulates at the typical corner. Nothing is drawn yet, so
+every figure below comes from the schematic.
+
+## Block diagram
+
+```
+            VIN
+             |
+  bias ------+---- vbp, vbpc, vbn, vbnc ----------------+
+  (beta multiplier, start-up, bias_ok)                   |
+     | bias_ok                                           |
+    por -- rst_n --> cal_ctrl (SystemVerilog) <-- CLK    |
+     ^ EN               | cal az cmp_en trim[4:0]        |
+                        | drv_en pass_en READY           |
+                        v                                v
+  VREF --> cal_switch --> ota (folded cascode) --s1--> driver --gate--> pass device --+-- VOUT
+           (soft start)   ^  f1 f2 ^              |   (current mode, 1:50)            |
+                          |        |              +--> comparator --cmp--> cal_ctrl  divider
+                          |     trim_dac                                             (beta 0.2)
+                          |                                                           |
+                          +------------------------- fb ------------------------------+
+
+  ea_core = ota + trim_dac + cal_switch + 10 pF Miller capacitor (VOUT to s1, switched)
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | 0.9 to 1.2 V |
+| VSS | supply | ground |
+| VOUT | output | 0.6 V, 0 to 5 mA, 0 to 100 pF |
+| VREF | input | 120 mV reference, driven through 10 kohm |
+| CLK | input | 100 kHz calibration clock |
+| EN | input | High to run. Low resets the controller, turns the pass device off and lets the divider discharge VOUT. On supply ramps slower than 10 us, EN must stay low until VIN has reached 0.9 V, so that the search never runs with a starved amplifier. |
+| READY | output | High once calibration is done and the soft start has ended (about 155 us after reset is released) |
+
+The power-on reset releases about 5 us after VIN passes 0.74 V (tt) with the
+bias running and EN high. The controller then settles for two clock periods,
+decides one bit per period with the comparator auto-zeroed in the first half,
+enables the driver, and raises READY five periods later.
+
+## Results
+
+All figures are from the schematic, at tt (1.0 V, 27 C), with 100 pF unless
+stated. Each names the bench and the command that made it:
+`signoff sim signoff/meridian_trim.toml BENCH --corner tt`. The corners and
+the rows that miss are listed in `signoff/pending`, which CI prints.
+
+| Row | Limit | Figure | Bench (run) |
+|---|---|---|---|
+| Output after start-up (regulates_typical) | 585 to 615 mV | 598.5 mV | power_up |
+| Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | power_up |
+| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.6 mV | power_up |
+| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.8 to 599.6 mV | power_up |
+| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.5 mV | power_up_slow |
+| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.7 to 601.8 mV | accuracy |
+| Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 LSB | accuracy |
+| Line regulation at 1 mA | at most 15 mV/V | 2.3 mV/V | line |
+| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 201 mV (missed) | load_step |
+| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 235 mV (missed) | load_step |
+| Loop phase margin, ten load points | at least 40 deg | 75.5 deg worst | loop |
+| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 46.0 deg worst | loop |
+| Ringing after a current kick, late against early | at most 0.5 (own row) | below 1e-5 | kick |
+| Bias current after 10 us and 1 ms ramps | at least 95% | 100% | bias_start |
+| Quiescent current, 1.0 V, no load | at most 16 uA | 3.9 uA | quiescent |
+| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 1.5% (missed) | drift |
+| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.61 mV | trim |
+| Trim span each side | at least 7.7 mV (own row) | 9.4 mV | trim |
+| Comparator decisions at a quarter step | all four right (own row) | all four right | trim |
+
+The power-up at tt with 1 mA and 100 pF, from `make power-up-plot`:
+
+![Power-up at tt](doc/power_up_tt.png)
+
+The hand analysis of the compensation and the loop figures at every load
+point are in `doc/compensation.rst`. Design failures met so far, with their
+causes and fixes, are in `doc/failures.rst`, and the answers to the plan's
+review in `doc/design_review.rst`.
+
+## Use
+
+You need the machine's ngspice (with vlnggen and d_cosim), Verilator, the
+IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
+and the sign-off command `signoff`.
+
+Run the power-up simulation at typical and write its plot to
+`doc/power_up_tt.png`:
+
+    make power-up-plot
+
+Run the tests (the measurement code and the controller in ngspice):
+
+    make test
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which runs every bench at
+every corner of `signoff/meridian_trim.limits.toml` (a copy of the
+specification's locked limits) and holds each figure to its limit. Only a
+last line of SIGNOFF PASS is signed off. Until then CI prints SIGNOFF OPEN,
+and every item that is not met yet stands in `signoff/pending` with its
+figure and reason. CI (`.ci/run`) builds the controller from source, runs
+`make test`, then `signoff run` on each configuration, and prints the
+pending list.
+
+Two planted faults, each a patch applied to a copy, check that the benches
+can fail: the Miller capacitor switched onto the folding node f1 must fail
+the loop rows, and a search that never writes the trim register must fail
+the code error row.
+
+## Simulation time
+
+CPU time of one run of each bench at tt (schematic, one ngspice thread):
+
+| Bench | CPU time per run |
+|---|---|
+| power_up (260 us with calibration) | 15 s |
+| power_up_slow (1.3 ms) | 40 s |
+| accuracy (850 us with calibration and a 32-code sweep) | 80 s |
+| loop (four AC sweeps) | 3 s |
+| kick | 12 s |
+| drift (34 operating points) | 37 s |
+| trim | 17 s |
+| bias_start | under 4 s |
+| line, load_step, quiescent | under 30 s each |
+
+Each calibration transient stays well under the 3 CPU-minutes that the
+30-minute CI budget allows.
