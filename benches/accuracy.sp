@@ -48,6 +48,11 @@ xm2 t2 c2 f2 force VIN 0 sg13g2_mux2_1
 xm3 t3 c3 f3 force VIN 0 sg13g2_mux2_1
 xm4 t4 c4 f4 force VIN 0 sg13g2_mux2_1
 
+* Five of 24 mismatch samples stopped with a time step too small within 40 ns of a forced code
+* change. 1e12 ohm from every node to ground let the failing sample run through, and adds at
+* most about 1 pA anywhere.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

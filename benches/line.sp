@@ -6,7 +6,8 @@ meridian-trim line regulation at 1 mA
 .param cload=100p
 
 * supply: ramp, calibrate at vdd, then 0.9 V and 1.2 V plateaus
-vsup sup 0 pwl(0 0 10u {vdd} 240u {vdd} 242u 0.9 280u 0.9 282u 1.2 320u 1.2)
+* Each plateau lasts about ten time constants of the loop at ss_cold before it is measured.
+vsup sup 0 pwl(0 0 10u {vdd} 240u {vdd} 242u 0.9 320u 0.9 322u 1.2 420u 1.2)
 rsup sup VIN 0.5
 vref refs 0 0.12
 rref refs VREF 10k
@@ -22,9 +23,9 @@ xwready READY 0 cparasitic c=20f
 
 .control
 save v(VOUT)
-tran 100n 320u 0 100n
-meas tran v_low avg v(VOUT) from=265u to=280u
-meas tran v_high avg v(VOUT) from=305u to=320u
+tran 100n 420u 0 100n
+meas tran v_low avg v(VOUT) from=300u to=320u
+meas tran v_high avg v(VOUT) from=400u to=420u
 let line_mv_per_v = abs(1e3*(v_high - v_low)/0.3)
 echo "line_mv_per_v = $&line_mv_per_v"
 .endc

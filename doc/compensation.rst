@@ -100,83 +100,108 @@ ideal bias stand-in). The mirror stays at 1/50.
 Measured margins
 ----------------
 
-Figures from ``signoff sim signoff/meridian_trim.toml loop --corner tt`` on
-the schematic with the project's bias.
+Margins in degrees from ``signoff run signoff/meridian_trim.toml`` (the loop
+bench at every corner), on the schematic with the project's bias. The outer
+crossover lies between 15 and 43 kHz over the thirty points and the inner
+crossover between 78 kHz (ff_hot, no load, 100 pF) and 607 MHz (ff_hot,
+5 mA, 0 pF).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 18 18 18 18
+   :widths: 10 10 13 13 13 13 13 13
 
    * - CL
      - Load
-     - Outer crossover (kHz)
-     - Outer margin (deg)
-     - Inner crossover (kHz)
-     - Inner margin (deg)
+     - Outer tt
+     - Outer ss_cold
+     - Outer ff_hot
+     - Inner tt
+     - Inner ss_cold
+     - Inner ff_hot
    * - 0 pF
      - 0
-     - 37.5
      - 86.2
-     - 1622
-     - 46.0
+     - 86.4
+     - 85.9
+     - 46.8
+     - 62.0
+     - 56.0
    * - 0 pF
      - 10 uA
-     - 37.6
-     - 87.9
-     - 6039
-     - 64.4
+     - 87.6
+     - 89.0
+     - 87.6
+     - 64.1
+     - 68.8
+     - 48.8
    * - 0 pF
      - 100 uA
-     - 37.4
-     - 88.5
-     - 44003
+     - 88.2
+     - 94.8
+     - 87.8
      - 67.5
+     - 29.0
+     - 62.2
    * - 0 pF
      - 1 mA
-     - 36.7
-     - 88.7
-     - 256960
+     - 88.4
+     - 89.0
+     - 87.8
      - 55.9
+     - 37.2
+     - 62.2
    * - 0 pF
      - 5 mA
-     - 35.5
-     - 88.6
-     - 603590
+     - 88.3
+     - 92.2
+     - 87.8
      - 58.6
+     - 119.8
+     - 57.8
    * - 100 pF
      - 0
-     - 37.4
-     - 75.5
-     - 165
-     - 52.5
+     - 76.5
+     - 75.1
+     - 66.1
+     - 51.8
+     - 64.5
+     - 68.0
    * - 100 pF
      - 10 uA
-     - 37.5
-     - 84.4
-     - 535
-     - 74.5
+     - 84.3
+     - 86.9
+     - 85.7
+     - 74.3
+     - 80.8
+     - 58.4
    * - 100 pF
      - 100 uA
-     - 37.4
-     - 88.0
-     - 3551
+     - 87.7
+     - 94.5
+     - 87.2
      - 81.5
+     - 74.2
+     - 74.9
    * - 100 pF
      - 1 mA
-     - 36.7
-     - 88.6
-     - 20840
+     - 88.3
+     - 89.0
+     - 87.7
      - 82.1
+     - 81.2
+     - 79.8
    * - 100 pF
      - 5 mA
-     - 35.5
-     - 88.6
-     - 50852
-     - 85.0
+     - 88.3
+     - 92.2
+     - 87.8
+     - 84.9
+     - 126.7
+     - 81.5
 
-The closed-loop current kick decays at every point. The outer crossover
-sits 20% below the hand figure because the trim DAC and the folding sinks
-take part of the pair's current and n is nearer 1.5.
+The closed-loop current kick decays at every point (kick bench). The outer
+crossover at tt sits 20% below the hand figure because the trim DAC and the
+folding sinks take part of the pair's current and n is nearer 1.5.
 
 Open points
 -----------
@@ -186,7 +211,10 @@ Open points
   the crossover above the 94 kHz output pole, so the loop is held at
   38 kHz. The low crossover is one cause of the load-step miss, which
   stays in the pending list.
-- The worst inner margin, 46 degrees at no load and 0 pF, corresponds to a
-  damping factor near 0.45, short of the 0.5 rule.
-- Only tt has been run on the loop bench so far. ss_cold and ff_hot run in
-  CI and their figures stand in the pending list where they miss.
+- At ss_cold with 0 pF the inner loop has 29 degrees at 100 uA and 37
+  degrees at 1 mA. A pole near 20 MHz there, which lies above 80 MHz at tt,
+  takes the phase down before the crossover. Doubling the Miller switch
+  raised these to 34 and 44 degrees (loop at ss_cold, schematic), which is
+  not enough, so the switch was left as it is and the row stays pending.
+- The worst inner margin at tt, 46.8 degrees at no load and 0 pF,
+  corresponds to a damping factor near 0.45, short of the 0.5 rule.

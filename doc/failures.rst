@@ -45,8 +45,21 @@ simulated:
 3. A bleed current at VOUT (3 and 6 uA, ideal). It helps the margin but does
    not stop the rise at ff_hot.
 
-No remedy holds all three corners yet. The row stays in the pending list with
-its figure, and the keeper and sink of remedy 1 are kept at a few nA.
+None of these held all three corners. The cause turned out to be leakage
+rather than the transconductor's current at the top of the amplifier's range.
+With s1 at VIN the driver mirror's output device (4 um by 0.5 um) still leaks
+about 70 nA at ff_hot, the gate diode carries it, and the pass device
+multiplies it by 50 (power_up at ff_hot, schematic: gate 88 mV below VIN,
+VOUT 1.086 V). Off copies of that device and of the transconductor now have
+their leakage mirrored into the gate, and the OTA's mirror devices were
+widened so that s1 rises within 0.1 V of VIN. The copy of the transconductor
+is taken eight times, because the amplifier's gain collapses close to VIN
+and the transconductor still conducts there at ff_hot. Step by step, the
+output at no load and ff_hot went from 1086 to 760, 642, 626, 610 and
+605 mV (power_up at ff_hot, schematic). Doubling the fixed sink at the
+mirror input in place of the copies gained only 3 mV and cost 5 degrees of
+inner-loop margin at tt. The copies carry pA at tt, and the inner margin at
+tt stayed at 46.7 degrees.
 
 Low first-stage gain
 --------------------
@@ -122,6 +135,34 @@ with the ideal bias:
    s1, so that the output's displacement current drives s1 through the
    cascode with gain. The inner loop became unstable at nine of the ten load
    points (margin down to -53 degrees) and the kick did not decay.
+2. A 2 pF cap_cmim across the upper divider arm (feed-forward), so that
+   the first stage sees the whole output step at these speeds: 192 mV of
+   undershoot and 225 mV of overshoot.
+3. The Miller capacitor halved to 5 pF, which doubles the outer crossover:
+   159 mV and 212 mV. The loop margins with 5 pF were not run, and the
+   change was not kept.
 
 The rows stay in the pending list. The lever left is a driver with voltage
 gain ahead of the gate, so that s1 moves a fraction of the gate swing.
+
+Held code shifted by switch leakage at ff_hot
+---------------------------------------------
+
+After the Miller switch was widened, the held code at ff_hot moved from 16
+to 18 and the output to 610.5 mV at 1 mA (power_up at ff_hot, schematic,
+with the plate precharged to VIN). With the plate at VIN the switch's PMOS
+has no gate drive but 0.6 V across it, and its leakage into s1 is comparable
+to the trim step's current. The plate is now precharged by an NMOS follower
+to a threshold below VIN, which puts 0.15 to 0.35 V of reverse gate drive on
+that PMOS. The code returned to 15 and the output to 598.7 mV. The same
+change starts the soft start closer to the driver's turn-on point, and the
+output at READY at ss_cold and 1 mA rose from 488 to 594 mV.
+
+Line regulation read before the output had settled
+--------------------------------------------------
+
+The line bench read 15.3 mV/V at ss_cold, against 15 mV/V. Each supply
+plateau lasted 38 us and was measured 23 us after the step, while the loop
+crosses at 15 to 23 kHz at ss_cold, so the figure held the tail of the step
+response. The plateaus now last 78 and 98 us and are measured in their last
+20 us. The same corner then reads 0.67 mV/V (line at ss_cold, schematic).
