@@ -42,16 +42,22 @@ vb1 f1 0 pulse(0 {vdd} 484u 20n 20n 23.98u 48u)
 vb2 f2 0 pulse(0 {vdd} 508u 20n 20n 47.98u 96u)
 vb3 f3 0 pulse(0 {vdd} 556u 20n 20n 95.98u 192u)
 vb4 f4 0 pulse(0 {vdd} 652u 20n 20n 191.98u 384u)
-xm0 t0 c0 f0 force VIN 0 sg13g2_mux2_1
-xm1 t1 c1 f1 force VIN 0 sg13g2_mux2_1
-xm2 t2 c2 f2 force VIN 0 sg13g2_mux2_1
-xm3 t3 c3 f3 force VIN 0 sg13g2_mux2_1
-xm4 t4 c4 f4 force VIN 0 sg13g2_mux2_1
+xfb0 fb0 f0 VIN 0 sg13g2_buf_1
+xm0 t0 c0 fb0 force VIN 0 sg13g2_mux2_1
+xfb1 fb1 f1 VIN 0 sg13g2_buf_1
+xm1 t1 c1 fb1 force VIN 0 sg13g2_mux2_1
+xfb2 fb2 f2 VIN 0 sg13g2_buf_1
+xm2 t2 c2 fb2 force VIN 0 sg13g2_mux2_1
+xfb3 fb3 f3 VIN 0 sg13g2_buf_1
+xm3 t3 c3 fb3 force VIN 0 sg13g2_mux2_1
+xfb4 fb4 f4 VIN 0 sg13g2_buf_1
+xm4 t4 c4 fb4 force VIN 0 sg13g2_mux2_1
 
-* Five of 24 mismatch samples stopped with a time step too small within 40 ns of a forced code
-* change. 1e12 ohm from every node to ground let the failing sample run through, and adds at
-* most about 1 pA anywhere.
-.option rshunt=1e12
+* Some mismatch samples stopped with a time step too small within 40 ns of a forced code change,
+* with the sweep's ideal ramps on the mux inputs. The forced bits now pass through kit buffers,
+* as the held code does. An absolute current tolerance of 10 pA (well below the 0.8 nA of a
+* quarter trim step) and 1e12 ohm from every node to ground (about 1 pA at most) are kept.
+.option abstol=1e-11 rshunt=1e12
 
 .control
 set wr_singlescale

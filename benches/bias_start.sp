@@ -30,7 +30,8 @@ ikick vbpr 0 pulse(0 1u 1u 100n 100n 2u 1)
 xtail 0 vbp VIN VIN sg13_lv_pmos w=5u l=2u ng=5 as=0.9p ad=0.75p ps=9u pd=7.5u
 xdaca da vbp VIN VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=2.0p ad=1.6p ps=22u pd=19u
 xdacb db vbp da VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=1.6p ps=19u pd=19u
-xdacc 0 vbp db VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=2.0p ps=19u pd=22u
+xdacc dc vbp db VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=1.6p ps=19u pd=19u
+xdacd 0 vbp dc VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=2.0p ps=19u pd=22u
 * the 31 DAC units lumped into one stack of the same gate area
 xkeep 0 vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 
@@ -44,9 +45,9 @@ xs2s n2 vbn 0 0 sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
 xsink VIN vbn 0 0 sg13_lv_nmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 
 * PMOS cascodes on vbpc, each under a mirror device
-xm1 x1 x1 VIN VIN sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm1 x1 x1 VIN VIN sg13_lv_pmos w=12u l=4u ng=2 as=1.8p ad=1.8p ps=14u pd=14u
 xpc1 0 vbpc x1 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xm2 x2 x2 VIN VIN sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xm2 x2 x2 VIN VIN sg13_lv_pmos w=12u l=4u ng=2 as=1.8p ad=1.8p ps=14u pd=14u
 xpc2 0 vbpc x2 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * wire loads of the bias nets

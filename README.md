@@ -60,22 +60,22 @@ the rows that miss are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench (run) |
 |---|---|---|---|
-| Output after start-up (regulates_typical) | 585 to 615 mV | 598.5 mV | power_up |
+| Output after start-up (regulates_typical) | 585 to 615 mV | 598.3 mV | power_up |
 | Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | power_up |
-| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.6 mV | power_up |
-| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.8 to 599.6 mV | power_up |
-| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.5 mV | power_up_slow |
+| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.2 mV | power_up |
+| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.7 to 599.2 mV | power_up |
+| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.3 mV | power_up_slow |
 | Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.7 to 601.8 mV | accuracy |
 | Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 LSB | accuracy |
-| Line regulation at 1 mA | at most 15 mV/V | 2.3 mV/V | line |
-| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 201 mV (missed) | load_step |
+| Line regulation at 1 mA | at most 15 mV/V | 0.84 mV/V | line |
+| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 203 mV (missed) | load_step |
 | Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 235 mV (missed) | load_step |
-| Loop phase margin, ten load points | at least 40 deg | 75.5 deg worst | loop |
-| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 46.0 deg worst | loop |
+| Loop phase margin, ten load points | at least 40 deg | 76.5 deg worst | loop |
+| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 46.8 deg worst | loop |
 | Ringing after a current kick, late against early | at most 0.5 (own row) | below 1e-5 | kick |
 | Bias current after 10 us and 1 ms ramps | at least 95% | 100% | bias_start |
 | Quiescent current, 1.0 V, no load | at most 16 uA | 3.9 uA | quiescent |
-| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 1.5% (missed) | drift |
+| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 1.46% (missed) | drift |
 | Trim step at the amplifier input | at most 0.7 mV (own row) | 0.61 mV | trim |
 | Trim span each side | at least 7.7 mV (own row) | 9.4 mV | trim |
 | Comparator decisions at a quarter step | all four right (own row) | all four right | trim |
@@ -122,19 +122,22 @@ the code error row.
 
 ## Simulation time
 
-CPU time of one run of each bench at tt (schematic, one ngspice thread):
+CPU time of each bench at tt, from `signoff sim signoff/meridian_trim.toml BENCH --corner tt`
+(schematic, one ngspice thread a run, user time of all its runs on this machine):
 
-| Bench | CPU time per run |
-|---|---|
-| power_up (260 us with calibration) | 15 s |
-| power_up_slow (1.3 ms) | 40 s |
-| accuracy (850 us with calibration and a 32-code sweep) | 80 s |
-| loop (four AC sweeps) | 3 s |
-| kick | 12 s |
-| drift (34 operating points) | 37 s |
-| trim | 17 s |
-| bias_start | under 4 s |
-| line, load_step, quiescent | under 30 s each |
+| Bench | Runs at tt | CPU time | Per run |
+|---|---|---|---|
+| power_up (260 us with calibration) | 5 | 99 s | 20 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 | 45 s | 45 s |
+| accuracy (850 us with calibration and a 32-code sweep) | 8 samples | see below | about 100 s |
+| line | 1 | 29 s | 29 s |
+| load_step | 1 | 32 s | 32 s |
+| loop (four AC sweeps) | 10 | 31 s | 3 s |
+| kick | 10 | 155 s | 15 s |
+| bias_start | 2 | 5 s | 3 s |
+| quiescent | 1 | 20 s | 20 s |
+| drift (34 operating points) | 1 | 20 s | 20 s |
+| trim | 1 | 17 s | 17 s |
 
-Each calibration transient stays well under the 3 CPU-minutes that the
-30-minute CI budget allows.
+Every calibration transient stays under the 3 CPU-minutes that the 30-minute
+CI budget allows.
