@@ -83,8 +83,9 @@ the test or run that covers it. A row whose test is listed in
    * - R8
      - A calibration that does nothing still passed the rows.
      - False pass
-     - The accuracy bench sweeps all 32 codes in the same sample and prints
-       the held code against the best one.
+     - The accuracy bench sweeps all 32 codes in the same sample, as
+       operating points after its transient, and prints the held code
+       against the best one.
      - Row ``code_error`` (at most 1 LSB, tt, 8 samples); planted fault
        ``search_frozen`` fails it.
    * - R9

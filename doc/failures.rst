@@ -166,3 +166,51 @@ plateau lasted 38 us and was measured 23 us after the step, while the loop
 crosses at 15 to 23 kHz at ss_cold, so the figure held the tail of the step
 response. The plateaus now last 78 and 98 us and are measured in their last
 20 us. The same corner then reads 0.67 mV/V (line at ss_cold, schematic).
+
+Accuracy bench stopped by the sweep's wrap and read unsettled plateaus
+----------------------------------------------------------------------
+
+Five of the eight ss_cold mismatch samples of the accuracy bench stopped
+with a time step too small at 844 us (accuracy, schematic, 24 runs). At that
+instant the forced sweep, which ran to 850 us, wrapped from code 31 to 0
+with all five bits falling together, a stimulus no product sees. The same
+samples read 569 mV on the 1.2 V no-load plateau: a 2 us step from 5 mA to
+no load overshot to 892 mV, and 28 us later, where the plateau was
+measured, the output was still undershooting on its way back. The bench
+now ends before the wrap, and moves supply and load in 20 us ramps with
+30 us of settling before each 20 us window. The static accuracy is this
+row's figure; the fast steps are the line and load_step rows'.
+
+Accuracy bench: the 5 mA plateau at 0.9 V read during recovery
+---------------------------------------------------------------
+
+With the 20 us ramps, ss_cold sample 5 still read 571.5 mV on the 0.9 V,
+5 mA plateau, and the other samples 586 to 593 mV (accuracy, schematic, 24
+runs). Windows added to that run showed the cause: the 5 mA ramp dips the
+output to 0.38 V, and the first stage, slewing the driver input at its
+small ss_cold current, brings it back to 592.8 mV 60 us later and 595.4 mV
+after 110 us. At nominal ss_cold the operating point there is 595.6 mV
+(operating point, schematic). The plateau is now measured 110 us after its
+ramp. The dip itself is a load transient, and stays with the undershoot row
+in the pending list. A transconductor twice as wide in the driver recovers
+faster (599.1 mV on the same window) but lifts the ff_hot no-load output
+by 4 mV, so it was not taken.
+
+Accuracy bench: time step too small at forced code changes
+-----------------------------------------------------------
+
+With the sweep retimed, five of 24 runs stopped with a time step too small
+within 10 ns of a forced code change, and different samples stopped for
+each tolerance tried on five of them (abstol 1 pA, 10 pA and 100 pA; vntol
+10 uV; itl4 100; pivrel 0.01; KLU; no node shunt; 1 ns and 200 ns edges):
+no single setting ran all five. itl4 and pivrel left the stop time
+unchanged, so the step is refused by something other than the Newton
+iteration count. Supplying the testbench buffers and muxes from the ideal
+source instead of VIN ran the three tt samples and none of the four ss_cold
+ones. Cause not found. The transient now ends at 640 us, before any forced
+code, and the sweep is 32 operating points of the same circuit after it,
+with the testbench muxes holding the regulator in regulation (cal, az and
+cmp_en low, drv_en and pass_en high) at vdd and 1 mA: the same mismatch, and
+each code fully settled. Rerunning a stopped transient in the same deck was
+tried first; the sign-off reads the stop in the log and fails the run, as
+it should.

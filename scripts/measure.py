@@ -161,10 +161,13 @@ def code_at(time, bits, t, vdd):
     return sum((value_at(time, bit, t) > vdd / 2) << k for k, bit in enumerate(bits))
 
 
-def best_code(time, difference, t_first, step, count=32):
+def best_code(codes, difference, count=32):
     """Code of a forced sweep that leaves the least input difference."""
-    samples = [abs(value_at(time, difference, t_first + step * (k + 1) - step / 12)) for k in range(count)]
-    return int(np.argmin(samples)), float(min(samples))
+    codes = np.asarray(codes)
+    if sorted(codes.tolist()) != list(range(count)):
+        raise MeasureError(f"the sweep holds codes {codes.tolist()}, not each of 0 to {count - 1} once")
+    magnitude = np.abs(np.asarray(difference))
+    return int(codes[np.argmin(magnitude)]), float(np.min(magnitude))
 
 
 # benches
@@ -210,15 +213,20 @@ def bench_power_up(folder):
     }
 
 
+# benches/accuracy.sp: the held code is read on the last plateau of the transient
+ACCURACY_HELD_AT = 630e-6
+
+
 def bench_accuracy(folder):
     path = os.path.join(folder, "accuracy.dat")
     table = read_table(path)
     time = column(table, "time", path)
     vdd = float(np.max(column(table, "v(sup)", path)))
     bits = [column(table, f"v(t{k})", path) for k in range(5)]
-    code = code_at(time, bits, 440e-6, vdd)
-    difference = column(table, "v(xea.in_fb)", path) - column(table, "v(xea.in_ref)", path)
-    best, residual = best_code(time, difference, 460e-6, 12e-6)
+    code = code_at(time, bits, ACCURACY_HELD_AT, vdd)
+    sweep_path = os.path.join(folder, "sweep.dat")
+    sweep = read_table(sweep_path)
+    best, residual = best_code(column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path))
     return {
         "code": code,
         "best_code": best,

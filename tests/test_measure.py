@@ -196,20 +196,34 @@ def test_ready_time_without_ready():
 # forced code sweep
 
 def sweep(best, held):
-    time = np.linspace(0, 850e-6, 85001)
-    code = np.clip(np.floor((time - 460e-6) / 12e-6), -1, 31)
-    difference = np.where(code < 0, 0.0, 0.6e-3 * (code - best) + 0.1e-3)
-    bits = [np.where(time < 460e-6, ((held >> k) & 1) * 1.0, ((np.maximum(code, 0).astype(int) >> k) & 1) * 1.0) for k in range(5)]
-    return time, difference, bits
+    """Held code on the transient's bits, and a forced sweep listed in scrambled order."""
+    time = np.linspace(0, 640e-6, 6401)
+    bits = [np.full(time.shape, ((held >> k) & 1) * 1.0) for k in range(5)]
+    codes = np.array([(7 * k + 3) % 32 for k in range(32)], dtype=float)
+    difference = 0.6e-3 * (codes - best) + 0.1e-3
+    return time, bits, codes, difference
 
 
 @pytest.mark.parametrize("best,held", [(13, 13), (13, 16), (0, 31), (31, 0)])
 def test_code_error(best, held):
-    time, difference, bits = sweep(best, held)
-    assert measure.code_at(time, bits, 440e-6, 1.0) == held
-    found, residual = measure.best_code(time, difference, 460e-6, 12e-6)
+    time, bits, codes, difference = sweep(best, held)
+    assert measure.code_at(time, bits, measure.ACCURACY_HELD_AT, 1.0) == held
+    found, residual = measure.best_code(codes, difference)
     assert found == best
     assert residual == pytest.approx(0.1e-3, rel=1e-3)
+
+
+def test_sweep_with_a_code_missing():
+    _, _, codes, difference = sweep(13, 13)
+    with pytest.raises(measure.MeasureError):
+        measure.best_code(codes[:31], difference[:31])
+
+
+def test_sweep_with_a_code_twice():
+    _, _, codes, difference = sweep(13, 13)
+    codes[5] = codes[6]
+    with pytest.raises(measure.MeasureError):
+        measure.best_code(codes, difference)
 
 
 def test_main_without_run_folder(monkeypatch):

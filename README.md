@@ -65,8 +65,8 @@ the rows that miss are listed in `signoff/pending`, which CI prints.
 | Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.2 mV | power_up |
 | Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.7 to 599.2 mV | power_up |
 | Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.3 mV | power_up_slow |
-| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.7 to 601.8 mV | accuracy |
-| Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 LSB | accuracy |
+| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.6 to 600.7 mV (588.8 to 611.8 mV over the three corners) | accuracy |
+| Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 LSB (also at ss_cold and ff_hot) | accuracy |
 | Line regulation at 1 mA | at most 15 mV/V | 0.84 mV/V | line |
 | Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 203 mV (missed) | load_step |
 | Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 235 mV (missed) | load_step |
@@ -129,7 +129,7 @@ CPU time of each bench at tt, from `signoff sim signoff/meridian_trim.toml BENCH
 |---|---|---|---|
 | power_up (260 us with calibration) | 5 | 99 s | 20 s |
 | power_up_slow (1.3 ms ramp and calibration) | 1 | 45 s | 45 s |
-| accuracy (850 us with calibration and a 32-code sweep) | 8 samples | see below | about 100 s |
+| accuracy (640 us with calibration, then 32 operating points) | 8 samples | 2073 s for 24 runs at the three corners | 86 s |
 | line | 1 | 29 s | 29 s |
 | load_step | 1 | 32 s | 32 s |
 | loop (four AC sweeps) | 10 | 31 s | 3 s |
