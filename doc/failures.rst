@@ -178,7 +178,8 @@ samples read 569 mV on the 1.2 V no-load plateau: a 2 us step from 5 mA to
 no load overshot to 892 mV, and 28 us later, where the plateau was
 measured, the output was still undershooting on its way back. The bench
 now ends before the wrap, and moves supply and load in 20 us ramps with
-30 us of settling before each 20 us window. The static accuracy is this
+30 us of settling before each 20 us window. Both steps were taken further in
+the two entries below. The static accuracy is this
 row's figure; the fast steps are the line and load_step rows'.
 
 Accuracy bench: the 5 mA plateau at 0.9 V read during recovery

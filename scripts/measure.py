@@ -221,9 +221,9 @@ def bench_accuracy(folder):
     path = os.path.join(folder, "accuracy.dat")
     table = read_table(path)
     time = column(table, "time", path)
-    vdd = float(np.max(column(table, "v(sup)", path)))
+    supply = value_at(time, column(table, "v(sup)", path), ACCURACY_HELD_AT)
     bits = [column(table, f"v(t{k})", path) for k in range(5)]
-    code = code_at(time, bits, ACCURACY_HELD_AT, vdd)
+    code = code_at(time, bits, ACCURACY_HELD_AT, supply)
     sweep_path = os.path.join(folder, "sweep.dat")
     sweep = read_table(sweep_path)
     best, residual = best_code(column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path))
