@@ -37,11 +37,15 @@ xkeep 0 vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd
 
 * folding sinks and NMOS cascodes on vbn and vbnc, and the driver sink
 xc1 VIN vbnc f1 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs1 f1 vbn n1 0 sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
-xs1s n1 vbn 0 0 sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
+xs1 f1 vbn n1a 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.7p ad=2.4p ps=26.8u pd=24u
+xs1b n1a vbn n1b 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xs1c n1b vbn n1c 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xs1d n1c vbn 0 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.7p ps=24u pd=26.8u
 xc2 VIN vbnc f2 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs2 f2 vbn n2 0 sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
-xs2s n2 vbn 0 0 sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
+xs2 f2 vbn n2a 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.7p ad=2.4p ps=26.8u pd=24u
+xs2b n2a vbn n2b 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xs2c n2b vbn n2c 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xs2d n2c vbn 0 0 sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.7p ps=24u pd=26.8u
 xsink VIN vbn 0 0 sg13_lv_nmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 
 * PMOS cascodes on vbpc, each under a mirror device

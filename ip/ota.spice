@@ -11,11 +11,16 @@ xm2 f2 in_ref tail VIN sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=3.0p ps=30u pd=24
 * 40 um2 each for about 0.8 mV offset sigma; weak inversion at 0.5 uA for gm
 
 * folding sinks
-xm3 f1 vbn n3 VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
-xm3s n3 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
-xm4 f2 vbn n4 VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
-xm4s n4 vbn VSS VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.35p ad=1.2p ps=13.4u pd=12u
-* 0.8 uA each: eight bias-unit fingers, two in series, so the ratio holds and each sink has 32 um2 for matching
+xm3 f1 vbn n3a VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.7p ad=2.4p ps=26.8u pd=24u
+xm3b n3a vbn n3b VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xm3c n3b vbn n3c VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xm3d n3c vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.7p ps=24u pd=26.8u
+xm4 f2 vbn n4a VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.7p ad=2.4p ps=26.8u pd=24u
+xm4b n4a vbn n4b VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xm4c n4b vbn n4c VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.4p ps=24u pd=24u
+xm4d n4c vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=16 as=2.4p ad=2.7p ps=24u pd=26.8u
+* 0.8 uA each from sixteen bias-unit fingers, four in series. The sinks set most of the
+* offset, so each has 128 um2, four times the first cut, for half its share of the sigma.
 
 * folding cascodes
 xm5 m1 vbnc f1 VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
