@@ -32,7 +32,8 @@ cl VOUT 0 {cload+1f}
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xpor VIN 0 vbn vbp bias_ok EN rst_n por
 xctl VIN 0 CLK rst_n cmp calc azc cmp_enc drv_enc pass_enc c0 c1 c2 c3 c4 READY controller
-xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT cal t0 t1 t2 t3 t4 s1 ea_core
+xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT cal t0 t1 t2 t3 t4 s1 cm ea_core
+xtr VIN 0 VOUT cm vbp vbn READY transient
 xcmp VIN 0 s1 az cmp_en cmp comparator
 xdrv VIN 0 s1 gate vbp vbn drv_en driver
 xpass VIN VOUT gate pass_en pass_device

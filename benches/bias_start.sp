@@ -26,13 +26,9 @@ ikick vbpr 0 pulse(0 1u 1u 100n 100n 2u 1)
 
 * load the bias nets as the regulator does
 .subckt consumers VIN vbp vbpc vbn vbnc
-* amplifier tail, trim DAC array and driver keeper on vbp
+* amplifier tail, trim DAC loop tail and driver keeper on vbp
 xtail 0 vbp VIN VIN sg13_lv_pmos w=5u l=2u ng=5 as=0.9p ad=0.75p ps=9u pd=7.5u
-xdaca da vbp VIN VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=2.0p ad=1.6p ps=22u pd=19u
-xdacb db vbp da VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=1.6p ps=19u pd=19u
-xdacc dc vbp db VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=1.6p ps=19u pd=19u
-xdacd 0 vbp dc VIN sg13_lv_pmos w=9.3u l=9u ng=31 as=1.6p ad=2.0p ps=19u pd=22u
-* the 31 DAC units lumped into one stack of the same gate area
+xdac 0 vbp VIN VIN sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkeep 0 vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
 
 * folding sinks and NMOS cascodes on vbn and vbnc, and the driver sink

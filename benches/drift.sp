@@ -23,7 +23,8 @@ vt2 t2 0 {b2*vdd}
 vt3 t3 0 {b3*vdd}
 vt4 t4 0 {b4*vdd}
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
-xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT 0 t0 t1 t2 t3 t4 s1 ea_core
+xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT 0 t0 t1 t2 t3 t4 s1 cm ea_core
+xtr VIN 0 VOUT cm vbp vbn VIN transient
 xcmp VIN 0 s1 0 0 cmp comparator
 xdrv VIN 0 s1 gate vbp vbn VIN driver
 xpass VIN VOUT gate VIN pass_device

@@ -12,7 +12,8 @@ cl VOUT 0 {cload+1f}
 
 * regulator in regulation, code 10000
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
-xea VIN 0 vbp vbpc vbn vbnc VREF fbx VOUT 0 0 0 0 0 VIN s1 ea_core
+xea VIN 0 vbp vbpc vbn vbnc VREF fbx VOUT 0 0 0 0 0 VIN s1 cm ea_core
+xtr VIN 0 VOUT cm vbp vbn VIN transient
 xcmp VIN 0 s1 0 0 cmp comparator
 xdrv VIN 0 s1d gate vbp vbn VIN driver
 xpass VIN VOUT gate VIN pass_device

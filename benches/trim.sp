@@ -32,7 +32,8 @@ xbt1 t1 t1_s VIN 0 sg13g2_buf_1
 xbt0 t0 t0_s VIN 0 sg13g2_buf_1
 
 * place the amplifier core, the comparator and the stages that load them
-xea VIN 0 vbp vbpc vbn vbnc vref fb vout cal t0 t1 t2 t3 t4 s1_out ea_core
+xea VIN 0 vbp vbpc vbn vbnc vref fb vout cal t0 t1 t2 t3 t4 s1_out cm ea_core
+xtr VIN 0 vout cm vbp vbn drv_en transient
 vsense s1_out s1 0
 xcmp VIN 0 s1 az cmp_en cmp comparator
 xdrv VIN 0 s1 gate vbp vbn drv_en driver

@@ -36,6 +36,11 @@ xnst vbp qb VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd
 * pulls vbp down while qb is high. Acting on the PMOS side lets the comparator see the loop current rise and release it.
 * Without it the loop stays at zero current at ss_cold.
 
+* hold vbp during start-up
+xcvbp VIN vbp VIN VIN sg13_lv_pmos w=18u l=18u ng=2 as=3.1p ad=3.1p ps=20u pd=20u
+* About 2.5 pF of gate. Without this load on vbp the start-up circuit lets go at a low current
+* at ss_cold, and the bias then creeps for about 14 us, which delays the reset by a clock period.
+
 * load the wires
 xw1 vbp VSS cparasitic c=5f
 xw2 vbn VSS cparasitic c=5f

@@ -9,13 +9,20 @@ xp a s1 VIN VIN sg13_lv_pmos w=20u l=0.3u ng=4 as=2.2p ad=1.8p ps=26u pd=24u
 xna a a ns VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xnb gate a ns VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 1:1, with its pole above 10 MHz at the 40 nA of no load
-xbl a vbn ns VSS sg13_lv_nmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-* takes about 7 nA ahead of the mirror to soak up the transconductor's leakage; more costs inner-loop margin at no load
+xbl a vbn ns VSS sg13_lv_nmos w=0.15u l=18u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+* Takes about 4 nA ahead of the mirror to soak up the transconductor's leakage. More costs
+* inner-loop margin at no load, 0 pF and ff_hot, which holds 45 degrees with 4 nA.
 xs ns drv_en VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13u
 * enable, a few mV across it at 100 uA
 
+* push path
+xpush VIN s1 gate VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13u
+* Class B. s1 sits 10 to 120 mV above the gate at rest, and with the gate as its source
+* this follower is cut off by body effect (under 4 nA at every corner and load). When s1
+* jumps toward VIN from the 5 mA state it lifts the gate with 100 to 250 uA.
+
 * gate diode and keeper
-xd gate gate VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2 as=1.7p ad=1.5p ps=14u pd=13u
+xd gate gate VIN VIN sg13_lv_pmos w=9.6u l=0.15u ng=2 as=2.0p ad=1.8p ps=16u pd=15u
 * 1/50 of the pass device, so the pass current is 50 times the driver current and the gate pole
 * follows the output pole. 1/25 gains inner-loop margin but starves the mirror at 0.9 V and 5 mA.
 xpu gate vbp VIN VIN sg13_lv_pmos w=0.15u l=9u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u

@@ -1,8 +1,6 @@
 // Calibration controller
 
-module cal_ctrl #(
-    parameter logic KEEP_LEVEL = 1'b0
-) (
+module cal_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
@@ -74,7 +72,7 @@ module cal_ctrl #(
                 // output high, so cmp high means the code is too high and the
                 // bit under trial is cleared.
                 SEARCH: begin
-                    trim[bit_index] <= (cmp == KEEP_LEVEL);
+                    trim[bit_index] <= !cmp;
                     if (bit_index == 3'd0) begin
                         state  <= ENABLE;
                         cal    <= 1'b0;

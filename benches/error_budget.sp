@@ -1,0 +1,114 @@
+meridian-trim output error budget, nominal devices
+
+.include $ROOT/ip/ea_core.spice
+
+* supply, reference and load set by the control section
+vsup VIN 0 dc {vdd}
+vref refs 0 0.12
+rref refs VREF 10k
+iload VOUT 0 dc 0
+cl VOUT 0 100p
+
+* controls: calibration state or regulation, and the code
+vcal cal 0 dc 0
+vaz az 0 dc 0
+vcmpen cmp_en 0 dc 0
+vdrv drv_en 0 dc {vdd}
+vpass pass_en 0 dc {vdd}
+vt0 t0 0 dc 0
+vt1 t1 0 dc 0
+vt2 t2 0 dc 0
+vt3 t3 0 dc 0
+vt4 t4 0 dc {vdd}
+
+* regulator
+xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
+xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT cal t0 t1 t2 t3 t4 s1 cm ea_core
+xtr VIN 0 VOUT cm vbp vbn drv_en transient
+vsense s1 s1c 0
+xcmp VIN 0 s1c az cmp_en cmp comparator
+xdrv VIN 0 s1 gate vbp vbn drv_en driver
+xpass VIN VOUT gate pass_en pass_device
+xdiv VOUT fb 0 divider
+xw1 s1 0 cparasitic c=10f
+xw2 gate 0 cparasitic c=20f
+xw3 fb 0 cparasitic c=5f
+
+.option abstol=1e-12 rshunt=1e12
+
+.control
+* calibration state at the power-up supply: current from the first stage into the
+* zeroed comparator at codes 10000 and 10001
+let vh = vdd_c
+alter vcal dc = $&vh
+alter vaz dc = $&vh
+alter vcmpen dc = $&vh
+alter vdrv dc = 0
+alter vpass dc = 0
+alter iload dc = 0
+op
+let x = i(vsense)
+set i16 = $&x
+alter vt0 dc = $&vh
+op
+let x = i(vsense)
+set i17 = $&x
+echo "calibration currents $i16 and $i17 A"
+alter vt0 dc = 0
+
+* regulation at the power-up supply and 1 mA, same codes
+alter vcal dc = 0
+alter vaz dc = 0
+alter vcmpen dc = 0
+alter vdrv dc = $&vh
+alter vpass dc = $&vh
+alter iload dc = 1m
+op
+let x = v(xea.in_fb) - v(xea.in_ref)
+set d16 = $&x
+let x = 5e3*(v(xea.in_ref) - v(VREF))
+set ref_mv = $&x
+alter vt0 dc = $&vh
+op
+let x = v(xea.in_fb) - v(xea.in_ref)
+set d17 = $&x
+alter vt0 dc = 0
+
+* the continuous code that calibration would find, and the input difference left at it
+let kfrac = -$i16/($i17 - $i16)
+let step = $d17 - $d16
+let shift_mv = 5e3*($d16 + kfrac*step)
+let correction = kfrac*step
+set correction = $&correction
+let code_cal = 16 + kfrac
+echo "code_cal = $&code_cal"
+let step_out_mv = 5e3*abs(step)
+echo "step_out_mv = $&step_out_mv"
+echo "shift_mv = $&shift_mv"
+echo "ref_mv = $ref_mv"
+
+* line and load, with the same correction
+set worst_lo = 1e3
+set worst_hi = -1e3
+foreach supply 0.9 1.2
+  foreach load 0 5m
+    alter vsup dc = $supply
+    alter iload dc = $load
+    op
+    let e = 5e3*(v(xea.in_fb) - v(xea.in_ref) + $correction)
+    echo "error at $supply V and $load A: $&e mV"
+    if e < $worst_lo
+      set worst_lo = $&e
+    end
+    if e > $worst_hi
+      set worst_hi = $&e
+    end
+  end
+end
+echo "line_load_low_mv = $worst_lo"
+echo "line_load_high_mv = $worst_hi"
+
+.endc
+
+.csparam vdd_c = {vdd}
+.end
