@@ -7,7 +7,7 @@ COSIM_SOURCES := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 
 CONFIG := signoff/meridian_trim.toml
 
-.PHONY: all cosim test signoff power-up-plot clean
+.PHONY: all cosim test signoff power-up-plot layout crossings clean
 
 all: cosim
 
@@ -25,6 +25,22 @@ signoff: cosim
 power-up-plot: cosim
 	signoff sim $(CONFIG) power_up --corner tt
 	python3 scripts/plot_power_up.py build doc/power_up_tt.png
+
+# run the shortest bench of each block at the corner crossings, outside CI
+crossings: cosim
+	python3 scripts/crossings.py benches/crossings.toml build/crossings
+
+# draw the amplifier core, and gather its four blocks into the schematic that LVS reads
+# Magic leaves the rhigh implant layers out of its GDS, so a script adds them.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ea_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/ea_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -f build/layout/ea_core.gds || { cat build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/ea_core.gds
+	cat ip/ea_core.spice ip/ota.spice ip/trim_dac.spice ip/cal_switch.spice \
+		> build/layout/ea_core_schematic.spice
 
 # build the d_cosim library
 # vlnggen names its output after the first argument that ends in .v, and

@@ -84,6 +84,12 @@ let vout_mv = 1e3*vmin
 echo "vout_mv = $&vout_mv"
 let vout_mv = 1e3*vmax
 echo "vout_mv = $&vout_mv"
+* largest excursion from 600 mV while supply and load ramp
+meas tran ramp_high max v(VOUT) from=250u to=640u
+meas tran ramp_low min v(VOUT) from=250u to=640u
+let excursion_mv = 1e3*max(ramp_high - 0.6, 0.6 - ramp_low)
+echo "excursion_mv = $&excursion_mv"
+
 meas tran vh avg v(sup) from=230u to=250u
 set vhigh = $&vh
 

@@ -2,19 +2,21 @@ Compensation
 ============
 
 The regulator is a two-stage loop closed through the divider. The first
-stage (folded cascode, output s1) drives a current-mode driver whose gate
-node is the diode of a 1:50 mirror of the pass device. A 10 pF cap_cmim from
-VOUT to s1, in series with a transmission gate, splits the poles. The gate
-is open during calibration, so that s1 stays a small node for the
-comparator, and its on-resistance is the nulling resistor.
+stage (folded cascode, output s1) drives a push-pull second stage whose
+gate node is the diode of a 1:50 replica of the pass device. A 10 pF
+cap_cmim from VOUT to the plate node cm, and a transmission gate from cm to
+s1, split the poles. The gate is open during calibration, so that s1 stays
+a small node for the comparator, and its on-resistance is the nulling
+resistor. A class-B transient path drives cm when VOUT moves fast, and is
+off at rest.
 
-This note gives the hand analysis that chose the scheme and then the
-figures of the loop bench. The rules are those of the architecture: the
-outer loop at least 50 degrees by design, the sum of atan(fc/fi) over its
-non-dominant poles at most 40 degrees, and every inner loop that a
-compensation capacitor closes at least 45 degrees with a damping factor of
-at least 0.5, at the three corners and at 0, 10 uA, 100 uA, 1 mA and 5 mA
-with 0 and 100 pF.
+This note gives the hand analysis of the second stage, the switch and the
+transient path, and then the figures of the loop bench. The rules are
+those of the architecture: the outer loop at least 50 degrees by design,
+the sum of atan(fc/fi) over its non-dominant poles at most 40 degrees, and
+every inner loop that a compensation capacitor closes at least 45 degrees
+with a damping factor of at least 0.5, at the three corners and at 0,
+10 uA, 100 uA, 1 mA and 5 mA with 0 and 100 pF.
 
 Loops
 -----
@@ -32,10 +34,53 @@ source (Middlebrook), so the loading at the break is exact. A loop gain
 whose phase rises from its low-frequency value is reported as a negative
 margin, because that is a sign error and not a margin.
 
-Hand analysis
--------------
+Second stage
+------------
 
-The numbers below are at tt, 27 C.
+The second stage has three parts. You can think of them as the first cut's
+current-mode driver with two class-B helpers added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Path
+     - Devices
+     - Role
+   * - Pull
+     - PMOS transconductor on s1 (20 um by 0.3 um), NMOS mirror 1:1 into
+       the gate
+     - Sets the pass current. Active at every load, and the only path that
+       the small-signal loops see.
+   * - Gate diode
+     - PMOS replica of the pass device, 1/50 of its width, same length
+     - Low gate impedance. Its pole follows the output pole.
+   * - Push
+     - NMOS follower from VIN into the gate, gate on s1 (10 um by
+       0.13 um)
+     - Lifts the gate when s1 jumps above the gate by more than a
+       threshold. Off at rest.
+
+At rest the pull transconductor and the gate diode carry the same current,
+so s1 sits 10 to 120 mV above the gate. The push follower has the gate as
+its source and VSS as its bulk, so body effect raises its threshold by the
+gate voltage, and it carries under 4 nA at every corner and load point
+(operating points, schematic), against 20 nA to 124 uA in the diode. Its
+transconductance at rest is below 0.2% of the diode's. A class-AB push path
+would add its transconductance to the pull path's and take the Miller loop
+at no load and 100 pF to about 20 degrees, so the push path is held class B
+and the small-signal analysis of the first cut stands. Driven from the 5 mA
+state with s1 at VIN it sources 177 uA at tt, 249 uA at ss_cold and 104 uA
+at ff_hot (operating points, schematic).
+
+The pass device is 480 um by 0.15 um. At ss_cold, 0.9 V and 5 mA with
+0.285 V across it the gate sits at 0.209 V, so the driver's pull-down stays
+in saturation. The length of 0.15 um rather than 0.13 um cuts its leakage at
+ff_hot from 0.91 uA to 0.56 uA at this width, a third of the 1.76 uA that
+the divider draws there at rhigh's high corner.
+
+Hand analysis at tt
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +108,7 @@ The numbers below are at tt, 27 C.
      - G2 / (2 pi CL)
      - 94 kHz
    * - Right-half-plane zero
-     - 1 / (2 pi Cc (1/G2 - R)), R = 1.3 kohm
+     - 1 / (2 pi Cc (1/G2 - R)), R = 0.7 kohm
      - 1.0 MHz
    * - Outer margin, no load, 100 pF
      - 90 - atan(47/94) - atan(47/1000)
@@ -77,34 +122,112 @@ its current, the output pole moves above 1 MHz, and the margin approaches
 The Miller loop has the opposite trend. Above the outer crossover the
 capacitor ties VOUT to s1, so the loop gain is G2 times the output
 impedance. With 100 pF that is an integrator that crosses at the output
-pole, G2 / (2 pi CL), and the gate pole lies well above it. With 0 pF the
-output node has only the pass device's drain and the capacitor's plate, the
-mid-band gain is the pass device's intrinsic gain (10 to 15 from 1 mA up),
-and the loop crosses between 1.6 MHz (no load) and 600 MHz (5 mA). Its
-margin then rests on two poles:
+pole, and the gate pole lies well above it. With 0 pF the output node has
+only the pass device's drain, the capacitor's plate and the transient
+path's coupling capacitors, and the loop crosses between 1.4 MHz (no load)
+and several hundred MHz (5 mA). Its margin then rests on three poles: the
+gate pole (gm_diode / C_gate), the pole of the driver mirror's input node,
+and the pole of the nulling resistance with the driver input capacitance.
+The first two scale with the pass current like the crossover. The third
+depends on the switch.
 
-- The gate pole, gm_diode / C_gate. Both the gate pole and the crossover
-  scale with the pass current, so their ratio is fixed by C_out / (N C_gate).
-  A smaller N raises it.
-- The pole of the nulling resistance with the driver input capacitance,
-  1 / (2 pi R C_s1). With R at 5 kohm and about 100 fF this sits near
-  300 MHz, on top of the crossover at 1 mA. The switch was widened to about
-  1.3 kohm, which moves it above 1 GHz.
+Nulling switch
+--------------
 
-The mirror ratio trades the inner-loop margin at 0 pF against headroom. At
-1/25 the inner loop gains 2 to 25 degrees, but the driver mirror must carry
-200 uA at 5 mA, and at 0.9 V it runs out of headroom, so the output
-collapses to 0.28 to 0.40 V at 0.9 V and 5 mA (accuracy at tt, 8 samples,
-ideal bias stand-in). The mirror stays at 1/50.
+In regulation cm and s1 sit at s1's operating point, 0.2 to 0.8 V at tt and
+ss_cold. At ss_cold and 0.9 V, s1 lies between 0.37 V (1 mA) and 0.48 V
+(100 uA), where the NMOS has 0.42 to 0.53 V of gate drive against a
+threshold raised by body effect, and the PMOS the same. Both are weak, the
+switch resistance rises to several kohm, and its pole with the driver
+input moves below the inner crossover. This is why the first cut read 29
+and 37 degrees at ss_cold, 0 pF, 100 uA and 1 mA. A fixed 1.3 kohm in place
+of the switch gave 65 and 53 degrees (loop at ss_cold, schematic), which
+located the cause.
+
+The switch is now twice as wide as the first cut's (32 um each), and the
+PMOS sits in an n-well of its own tied to cm, which removes its body
+effect. In calibration cm is precharged a threshold below VIN, above s1's
+trip point, so the well stays reverse biased towards s1. The margins at
+ss_cold rose to 60 and 45 degrees. Four times the width gave 59 and 51
+degrees, but at ff_hot the charge of its gates, when the switch closed with
+the output unloaded, kicked cm 0.4 V above VIN and VOUT to 695 mV (power_up
+at ff_hot, 0 pF, schematic), so twice the width was kept.
+
+Transient path
+--------------
+
+With the Miller capacitor on s1, s1 and VOUT move together at the speed of
+a 2 us load edge, so the output dips by the change of s1 that the pull path
+needs between the two loads (about 0.28 V at tt between 0.1 and 5 mA) less
+what the first stage recovers within the edge. The transient path moves
+the capacitor's s1-side plate cm instead, by the charge that the first
+stage cannot supply: about 10 pF by 0.18 V, 1.8 pC, within the edge.
+
+Each side of the path has a detector whose gate is coupled to VOUT by a
+cap_cmim and held at a bias diode's voltage through rhigh. A falling output
+turns on the PMOS detector, and a rising output the NMOS detector. Each
+detector carries twice its bias diode's current at rest (about 110 nA at
+tt), against a dead-zone device that can take about twice that, so the
+mirror that follows it is starved at rest and its output device into cm
+is off. When VOUT moves by more than the coupling time constant can follow,
+the detector current rises exponentially, the excess over the dead zone is
+mirrored about 6.7 times into cm, and cm moves the way VOUT moved. That is
+negative feedback through the Miller loop, because s1 moving down turns the
+pass device on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Fall side
+     - Rise side
+   * - Coupling capacitor
+     - 1.0 pF (26 um square)
+     - 2.4 pF (40 um square)
+   * - Gate resistor
+     - rhigh, 2.5 Mohm at tt
+     - rhigh, 2.5 Mohm at tt
+   * - High-pass corner at tt
+     - 64 kHz
+     - 27 kHz
+   * - Detector current at rest, tt
+     - 109 nA
+     - 106 nA
+   * - Output leakage into cm at ff_hot
+     - 5.2 nA out
+     - 3.8 nA in
+
+The path carries no current at rest on s1 or cm beyond the off leakage of
+its two output devices, which oppose each other and leave at most 1.4 nA
+net at ff_hot (operating points at 0, 10 uA and 5 mA, schematic). Its rest
+supply current is 0.31 uA at tt. Since the output devices are off at rest,
+the path adds nothing to the small-signal loop gain; only the coupling
+capacitors load VOUT, which moved the inner margin at tt, no load and 0 pF
+by about 3 degrees.
+
+The high-pass corners lie below the outer crossover, so the path also sees
+the slow part of a power-up ramp. The path is therefore enabled by READY,
+at the end of the soft start, and the detector gates are held at their bias
+while it is disabled. Enabled by drv_en, it fought the soft start and the
+output crawled to 476 mV by the end of the power-up bench at tt. Enabled by
+READY without the hold, the soft start left the rise detector's gate 22 mV
+above its bias at ss_cold, the path switched on when READY rose, and with
+0 pF the output jumped to 855 mV (power_up at ss_cold, schematic).
+
+With 0 pF and no load, a push on cm moves VOUT the same way through the
+Miller capacitor, so the path feeds itself until the high-pass corner
+ends it. A 5 mA to zero step with 0 pF, outside the specification's 0.1 to
+5 mA steps, gives 350 to 390 mV of overshoot with the path and 390 to
+490 mV without it (load steps run from a scratch deck during the design, not kept in the project, schematic), so the
+path leaves that case no worse.
 
 Measured margins
 ----------------
 
-Margins in degrees from ``signoff run signoff/meridian_trim.toml`` (the loop
-bench at every corner), on the schematic with the project's bias. The outer
-crossover lies between 15 and 43 kHz over the thirty points and the inner
-crossover between 78 kHz (ff_hot, no load, 100 pF) and 607 MHz (ff_hot,
-5 mA, 0 pF).
+Margins in degrees from ``signoff sim signoff/meridian_trim.toml loop``
+at each corner, on the schematic with the project's bias. The kick bench
+decays at every point.
 
 .. list-table::
    :header-rows: 1
@@ -120,101 +243,92 @@ crossover between 78 kHz (ff_hot, no load, 100 pF) and 607 MHz (ff_hot,
      - Inner ff_hot
    * - 0 pF
      - 0
-     - 86.2
-     - 86.4
-     - 85.9
-     - 46.8
-     - 62.0
-     - 56.0
+     - 85.4
+     - 85.8
+     - 90.2
+     - 53.6
+     - 64.6
+     - 46.7
    * - 0 pF
      - 10 uA
-     - 87.6
-     - 89.0
-     - 87.6
-     - 64.1
-     - 68.8
-     - 48.8
+     - 87.5
+     - 88.5
+     - 91.3
+     - 66.9
+     - 71.3
+     - 49.6
    * - 0 pF
      - 100 uA
-     - 88.2
-     - 94.8
-     - 87.8
-     - 67.5
-     - 29.0
-     - 62.2
+     - 88.3
+     - 89.3
+     - 91.6
+     - 69.2
+     - 60.5
+     - 63.9
    * - 0 pF
      - 1 mA
      - 88.4
      - 89.0
-     - 87.8
-     - 55.9
-     - 37.2
-     - 62.2
+     - 91.7
+     - 63.8
+     - 45.2
+     - 64.3
    * - 0 pF
      - 5 mA
      - 88.3
-     - 92.2
-     - 87.8
-     - 58.6
-     - 119.8
-     - 57.8
+     - 89.3
+     - 91.8
+     - 64.7
+     - 92.0
+     - 62.2
    * - 100 pF
      - 0
-     - 76.5
-     - 75.1
-     - 66.1
-     - 51.8
-     - 64.5
-     - 68.0
+     - 73.3
+     - 73.4
+     - 75.4
+     - 50.7
+     - 61.0
+     - 70.0
    * - 100 pF
      - 10 uA
-     - 84.3
-     - 86.9
-     - 85.7
-     - 74.3
-     - 80.8
-     - 58.4
+     - 83.9
+     - 86.3
+     - 89.5
+     - 72.6
+     - 78.3
+     - 56.6
    * - 100 pF
      - 100 uA
      - 87.7
-     - 94.5
-     - 87.2
-     - 81.5
-     - 74.2
-     - 74.9
+     - 89.0
+     - 91.0
+     - 78.7
+     - 80.1
+     - 73.1
    * - 100 pF
      - 1 mA
      - 88.3
-     - 89.0
-     - 87.7
-     - 82.1
-     - 81.2
-     - 79.8
+     - 88.9
+     - 91.6
+     - 78.7
+     - 78.3
+     - 76.3
    * - 100 pF
      - 5 mA
      - 88.3
-     - 92.2
-     - 87.8
-     - 84.9
-     - 126.7
-     - 81.5
+     - 89.2
+     - 91.7
+     - 80.9
+     - 101.0
+     - 77.5
 
-The closed-loop current kick decays at every point (kick bench). The outer
-crossover at tt sits 20% below the hand figure because the trim DAC and the
-folding sinks take part of the pair's current and n is nearer 1.5.
-
-Open points
------------
-
-- The architecture places the outer crossover near 250 kHz at no load with
-  100 pF. With this first stage that would take a 2 pF capacitor and put
-  the crossover above the 94 kHz output pole, so the loop is held at
-  38 kHz. The low crossover is one cause of the load-step miss, which
-  stays in the pending list.
-- At ss_cold with 0 pF the inner loop has 29 degrees at 100 uA and 37
-  degrees at 1 mA. A pole near 20 MHz there, which lies above 80 MHz at tt,
-  takes the phase down before the crossover. Doubling the Miller switch
-  raised these to 34 and 44 degrees (loop at ss_cold, schematic), which is
-  not enough, so the switch was left as it is and the row stays pending.
-- The worst inner margin at tt, 46.8 degrees at no load and 0 pF,
-  corresponds to a damping factor near 0.45, short of the 0.5 rule.
+The outer crossover lies between 20 and 42 kHz over the thirty points, and
+the inner crossover between 90 kHz (100 pF, no load) and 510 MHz (0 pF,
+5 mA). Every inner margin holds the 45 degree row. A margin of 45 degrees
+corresponds to a damping factor near 0.42, so four points fall short of
+the architecture's damping rule of 0.5, which asks about 52 degrees: ss_cold,
+1 mA, 0 pF (45.2), ff_hot, no load, 0 pF (46.7), ff_hot, 10 uA, 0 pF (49.6)
+and tt, no load, 100 pF (50.7). At these points the gate and mirror poles
+sit within a factor of three of the inner crossover, and the levers that
+were tried moved one point at the cost of another (see the design
+failures).

@@ -215,3 +215,178 @@ cmp_en low, drv_en and pass_en high) at vdd and 1 mA: the same mismatch, and
 each code fully settled. Rerunning a stopped transient in the same deck was
 tried first; the sign-off reads the stop in the log and fails the run, as
 it should.
+
+Load steps of the first cut
+---------------------------
+
+The first cut missed the undershoot and overshoot rows at every corner (200
+to 231 mV and 235 to 270 mV). The pull transconductor needs s1 to move by
+about 0.28 V between 0.1 and 5 mA, and s1 follows VOUT through the Miller
+capacitor within a 2 us edge. Attempts, each on the schematic with a load
+step from a steady operating point at code 10000:
+
+1. A wider transconductor (80 um and 200 um in place of 20 um), which
+   keeps it in weak inversion and shrinks the swing of s1 to 195 and
+   171 mV. The undershoot fell to 143 and 128 mV at tt, but the input
+   capacitance of s1 took the inner margin at tt, 5 mA, 0 pF to 12 degrees,
+   and at ff_hot the wider device's leakage lifted the unloaded output to
+   610 mV.
+2. The same with the Miller capacitor halved to 5 pF: 108 to 129 mV of
+   undershoot and 142 to 174 mV of overshoot, but inner margins down to
+   -1 degree, because the zero of the nulling resistance moved up.
+3. The class-B transient path into the Miller plate, with the first cut's
+   transconductor and capacitor. The undershoot fell to 73 to 102 mV and the
+   overshoot to 94 to 117 mV with a weak dead zone, whose output devices
+   then leaked 23 nA into cm at ff_hot. With the dead zone set for under
+   2 nA net and a larger rise-side capacitor, the rows read 93 to 113 mV and
+   84 to 135 mV (load_step at the three corners, schematic). This was kept.
+
+Transient path: dead zone against leakage
+-----------------------------------------
+
+The output devices of the transient path must be off at rest, yet turn on
+within tens of millivolts of output movement. A dead-zone sink twice the
+detector's rest current left the output gates 50 to 80 mV above VSS at
+ff_hot, and the two output devices leaked 23 nA each. Stacking the output
+devices, or a dead zone four times the rest current, cut the leakage below
+3 nA but let the undershoot grow back to 140 to 160 mV. Output devices of
+1 um at minimum length, with a dead zone about 1.5 to 2 times the rest
+current, leave 3.8 to 5.4 nA in each device, opposite in sign, so that the
+net current into cm is at most 1.4 nA (class_b at ff_hot, schematic).
+
+Transient path against the soft start
+-------------------------------------
+
+Enabled by drv_en, the transient path saw the soft start's ramp as a rising
+output and pushed the Miller plate up, against the loop. The output crawled
+to 476 mV by the end of the power-up bench at tt (power_up at tt,
+schematic). The path is now enabled by READY. Then, at ss_cold with 0 pF
+and no load, the output jumped to 855 mV when READY rose: the soft start
+had left the rise detector's gate 22 mV above its bias, so its current
+already exceeded the dead zone, and with 0 pF a push on cm drags VOUT up
+with it through the Miller capacitor. Switches now hold each detector gate
+at its bias while the path is disabled, and the peak is 599 mV (power_up at
+ss_cold, schematic).
+
+Nulling switch at ss_cold
+-------------------------
+
+The inner margin at ss_cold, 0 pF, read 29 degrees at 100 uA and 37 degrees
+at 1 mA. Replacing the switch by a fixed 1.3 kohm gave 65 and 53 degrees,
+so the switch's resistance at mid-rail and 0.9 V was the cause. A PMOS in a
+well tied to cm gave 50 and 38 degrees, and at twice the width 56 and 45.
+Four times the width gave 59 and 51 degrees, but when the switch closed at
+ff_hot with no load and 0 pF, its gate charge kicked cm 0.4 V above VIN and
+the output to 695 mV (power_up at ff_hot, schematic). Twice the width with
+the tied well was kept.
+
+Inner margin at light load
+--------------------------
+
+With the transient path in place the inner margin at no load or 10 uA and
+0 pF sat at 44 to 45 degrees at tt and ff_hot (loop, schematic). Tried:
+
+1. A series nulling resistor of 2 and 5 kohm: worse at every load, down to
+   35 degrees.
+2. An on-chip capacitor of 2.4 and 5 pF at VOUT: 31 to 33 degrees at tt, no
+   load, 0 pF.
+3. Smaller coupling capacitors in the transient path: 1 degree worse.
+4. More divider current (3 and 4 uA): 51 to 56 degrees at tt but 41 to 43
+   degrees at ff_hot, where the driver carries the leakage copies on top
+   of the divider current, so its transconductance rises faster than the
+   gate pole.
+5. Half the bleed ahead of the driver mirror (about 4 nA): 45.5 degrees at
+   ff_hot and 54 at tt. Kept, with the wider pass device below.
+
+Pass device at ss_cold
+----------------------
+
+At ss_cold, 0.9 V and 5 mA the first cut's pass device needed its gate at
+0.19 V, below the 0.2 V that keeps the driver's pull-down in saturation. At
+400 um by 0.13 um it also leaked 0.76 uA at ff_hot, 43% of the 1.76 uA of
+the divider at rhigh's high corner. 480 um by 0.15 um puts the gate at
+0.209 V and the leakage at 0.56 uA. 560 um by 0.18 um gave 0.222 V and
+0.43 uA, but its larger gate capacitance took the inner margin at ff_hot,
+no load, 0 pF to 39 degrees.
+
+Output at READY at ss_cold and 5 mA
+-----------------------------------
+
+The output when READY rises at ss_cold and 5 mA reads 584.8 mV against
+594 mV (own row). The first stage slews the Miller capacitor through the
+soft start at its ss_cold branch current, and the capacitor's voltage must
+change by about 0.75 V between the precharge and the 5 mA state.
+
+1. The pass device and pull-down of the architecture's Pass device row:
+   571.3 to 584.6 mV.
+2. Common-mode sinks in the trim DAC, which give the folding branches back
+   the current that the new, larger unit array takes: without them 422.6 mV
+   and a start-up of 226.5 us (power_up at ss_cold, schematic).
+3. A load on vbp that stops the bias creeping after its start-up, which
+   moves READY 10 us earlier at ss_cold: 584.8 mV, the output still
+   rising at about 0.6 mV/us.
+
+A longer soft start would need two more clock periods, which leaves the
+start-up time at ss_cold with 5 us of margin. The row stays in the pending
+list.
+
+Output error at ff_hot with no load
+-----------------------------------
+
+At ff_hot and no load the pass device needs its gate within 55 mV of VIN,
+so s1 sits 0.12 V below VIN, above the top of the first stage's range, where
+its PMOS cascode has only 20 mV across it. The first stage's gain collapses
+and the output reads 8 to 11 mV high after calibration (error_budget at
+ff_hot, schematic). With mismatch the accuracy bench reads up to 618.9 mV
+on the no-load plateaus (accuracy at ff_hot, 8 samples, schematic).
+
+1. The drop of the PMOS cascode bias (vbpc) raised and lowered: 10.1 mV
+   with 0.1 V more drop, 13.8 and 18.1 mV with less.
+2. A transconductor twice as long (0.5 um), which needs more gate voltage
+   at low current: 2 mV less error, and 11 to 15 mV more undershoot.
+3. The trim DAC's common-mode sinks: without them 7.8 mV, with half of them
+   9.3 mV, with all 11.3 mV, because every sink current adds to the cascode
+   branch. Without them the accuracy bench read at most 613.3 mV at ff_hot,
+   but the start-up at ss_cold took 226.5 us. The sinks stay.
+
+The s1 window at ss_cold and 5 mA (s1 near 0.2 V) and at ff_hot with no
+load (s1 near VIN) is wider than the first stage's output range. The lever
+left is voltage gain between s1 and the pull device, which compresses that
+window. The row stays in the pending list at ff_hot.
+
+Trim DAC with a V/R unit
+------------------------
+
+1. A PMOS source driven by the loop's PMOS pair, to force VREF across the
+   resistor: the source's gate must sit at VIN less its gate-source
+   voltage, above the pair's own source, so the loop saturated and the
+   unit ran at 7.5 nA at tt. An NMOS follower on the resistor and a PMOS
+   diode mirror replaced it.
+2. No compensation capacitor in the loop: 29 to 41 degrees with a 2 MHz
+   crossover. A 0.6 pF cap_cmim gives 67 to 72 degrees (AC runs of the loop
+   alone, schematic).
+3. The V/R unit still spreads 1.17 over the three corners, because the
+   bias current times rhigh, over UT, is 1.02 at ss_cold, 1.15 at tt and
+   1.30 at ff_hot. Over temperature at tt the step is flat within 2%.
+4. The unit array left in the folding nodes: at ss_cold it carries 92 nA,
+   which the soft start missed (see above). Sinks mirrored from the unit
+   current now take half the array from each folding node.
+5. With the DAC no longer loading vbp, the bias at ss_cold let go of its
+   start-up at a low current and crept for about 14 us, which moved the
+   reset one clock period later. A 2.5 pF PMOS gate on vbp restored it.
+
+Offset bench
+------------
+
+1. The first deck kept the input difference of the first operating point
+   as a vector, which the second operating point discarded. It is now a
+   control variable.
+2. Every operating point takes 1000 to 1500 gmin steps. Skipping the first
+   Newton attempt saved about 15%. Nodesets on the top-level nodes saved
+   nothing, KLU was no faster, and source stepping found a false state
+   with VOUT near -4 V at ss_cold, which an ideal 1 mA sink also allowed.
+   The load is now a 600 ohm resistor.
+3. Before the trim DAC had its sinks, 10 of 200 ss_cold samples lost
+   regulation, with the folding nodes near 0.58 V. A 200 us power-up of one
+   of them ended at 0.29 V, so the state was real. With the sinks all 200
+   regulate.

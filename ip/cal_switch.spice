@@ -28,8 +28,4 @@ xb2 bottom cal_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * The capacitor is held empty during calibration, so in_ref drops near VSS when cal falls and
 * then rises to vref. No switch that is on touches in_ref in regulation, so no gate current
 * of an on switch flows through the 2 Mohm, and the off switch xsr has no voltage across it.
-
-* wire loads
-xw1 bottom VSS cparasitic c=5f
-xw2 cal_n VSS cparasitic c=2f
 .ends cal_switch

@@ -27,10 +27,4 @@ xpre VIN cal cm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=
 * near the driver's turn-on point, so the soft start begins at once without dumping the plate's
 * charge onto VOUT. An NMOS follower, because with the plate at VIN the off PMOS of the wide switch
 * leaked into s1 at ff_hot and shifted the held code from 15 to 18.
-
-* wire loads
-xw1 cm VSS cparasitic c=20f
-xw2 in_fb VSS cparasitic c=3f
-xw3 in_ref VSS cparasitic c=3f
-xw4 s1 VSS cparasitic c=5f
 .ends ea_core

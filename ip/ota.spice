@@ -34,11 +34,4 @@ xm8 x2 m1 VIN VIN sg13_lv_pmos w=12u l=4u ng=2 as=1.8p ad=1.8p ps=14u pd=14u
 * can rise to within 0.1 V of VIN, where the driver is off.
 xm9 m1 vbpc x1 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xm10 s1 vbpc x2 VIN sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-
-* wire loads
-xw1 f1 VSS cparasitic c=3f
-xw2 f2 VSS cparasitic c=3f
-xw3 m1 VSS cparasitic c=2f
-xw4 s1 VSS cparasitic c=4f
-xw5 tail VSS cparasitic c=3f
 .ends ota

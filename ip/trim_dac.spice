@@ -68,13 +68,4 @@ xk2 f2 sink_gate VSS VSS sg13_lv_nmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=2
 * at READY at 5 mA from 519 to 419 mV. The sinks' mismatch is about 0.1 of a step. At ff_hot the
 * diode sits at 40 mV, below saturation, and the sinks take 1.5 times the array, which only adds
 * to the folding branches.
-
-* wire loads
-xw0 u4 VSS cparasitic c=2f
-xw1 u3 VSS cparasitic c=1f
-xw2 unit_gate VSS cparasitic c=10f
-xw3 sense VSS cparasitic c=5f
-xw4 tail VSS cparasitic c=2f
-xw5 drive VSS cparasitic c=2f
-xw6 sink_gate VSS cparasitic c=2f
 .ends trim_dac
