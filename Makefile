@@ -27,7 +27,7 @@ power-up-plot: cosim
 	python3 scripts/plot_power_up.py build doc/power_up_tt.png
 
 # run the shortest bench of each block at the corner crossings, outside CI
-crossings: cosim
+crossings: cosim layout
 	python3 scripts/crossings.py benches/crossings.toml build/crossings
 
 # draw the amplifier core, and gather its four blocks into the schematic that LVS reads

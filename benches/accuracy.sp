@@ -33,7 +33,7 @@ xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xpor VIN 0 vbn vbp bias_ok EN rst_n por
 xctl VIN 0 CLK rst_n cmp calc azc cmp_enc drv_enc pass_enc c0 c1 c2 c3 c4 READY controller
 xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT cal t0 t1 t2 t3 t4 s1 cm ea_core
-xtr VIN 0 VOUT cm vbp vbn READY transient
+xtr VIN 0 VOUT cm vbp vbn en_tr transient
 xcmp VIN 0 s1 az cmp_en cmp comparator
 xdrv VIN 0 s1 gate vbp vbn drv_en driver
 xpass VIN VOUT gate pass_en pass_device
@@ -60,6 +60,9 @@ xmaz az azc 0 force VIN 0 sg13g2_mux2_1
 xmce cmp_en cmp_enc 0 force VIN 0 sg13g2_mux2_1
 xmde drv_en drv_enc VIN force VIN 0 sg13g2_mux2_1
 xmpe pass_en pass_enc VIN force VIN 0 sg13g2_mux2_1
+xmtr en_tr READY 0 force VIN 0 sg13g2_mux2_1
+* The sweep holds the transient path disabled. It is class B and off at rest (class_b bench),
+* and enabled, an operating point at ss_cold can settle with its detectors on.
 
 * An absolute current tolerance of 10 pA (well below the 0.8 nA of a quarter trim step)
 * and 1e12 ohm from every node to ground (about 1 pA at most).
@@ -93,34 +96,48 @@ echo "excursion_mv = $&excursion_mv"
 meas tran vh avg v(sup) from=230u to=250u
 set vhigh = $&vh
 
-* forced sweep: the amplifier's input difference in regulation at vdd and 1 mA, for each
-* code, as operating points of the same circuit. Sweeping in the transient stopped runs
-* with a time step too small at the forced code changes (see the design failures).
+* forced sweep: the amplifier's input difference in regulation at vdd and 1 mA, for the
+* held code and three codes either side, as operating points of the same circuit. The
+* difference falls monotonically with the code, so a best code at the edge of the window
+* reads as three codes off. Sweeping in the transient stopped runs with a time step too
+* small at the forced code changes (see the design failures).
+meas tran vlast find v(sup) at=630u
+meas tran h0 find v(t0) at=630u
+meas tran h1 find v(t1) at=630u
+meas tran h2 find v(t2) at=630u
+meas tran h3 find v(t3) at=630u
+meas tran h4 find v(t4) at=630u
+let half = vlast/2
+let held = (h0 gt half) + 2*(h1 gt half) + 4*(h2 gt half) + 8*(h3 gt half) + 16*(h4 gt half)
+let first = held - 3
+if first < 0
+  let first = 0
+end
+let last = held + 3
+if last > 31
+  let last = 31
+end
+set code = $&first
+set last = $&last
 save v(sup) v(xea.in_fb) v(xea.in_ref)
 echo "code difference" > sweep.dat
-foreach b4 0 1
-  foreach b3 0 1
-    foreach b2 0 1
-      foreach b1 0 1
-        foreach b0 0 1
-          let x = $b0 * $vhigh
-          alter vb0 dc = $&x
-          let x = $b1 * $vhigh
-          alter vb1 dc = $&x
-          let x = $b2 * $vhigh
-          alter vb2 dc = $&x
-          let x = $b3 * $vhigh
-          alter vb3 dc = $&x
-          let x = $b4 * $vhigh
-          alter vb4 dc = $&x
-          op
-          let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-          let d = v(xea.in_fb) - v(xea.in_ref)
-          echo "$&code $&d" >> sweep.dat
-        end
-      end
-    end
-  end
+while $code <= $last
+  let c = $code
+  let x = (c - 2*floor(c/2)) * $vhigh
+  alter vb0 dc = $&x
+  let x = (floor(c/2) - 2*floor(c/4)) * $vhigh
+  alter vb1 dc = $&x
+  let x = (floor(c/4) - 2*floor(c/8)) * $vhigh
+  alter vb2 dc = $&x
+  let x = (floor(c/8) - 2*floor(c/16)) * $vhigh
+  alter vb3 dc = $&x
+  let x = floor(c/16) * $vhigh
+  alter vb4 dc = $&x
+  op
+  let d = v(xea.in_fb) - v(xea.in_ref)
+  echo "$code $&d" >> sweep.dat
+  let c = $code + 1
+  set code = $&c
 end
 .endc
 .end

@@ -6,13 +6,18 @@ meridian-trim class-B paths at rest and the push path's peak
 vsup VIN 0 {vdd}
 vref refs 0 0.12
 rref refs VREF 10k
-iload VOUT 0 dc 0
+rload VOUT 0 1e12
 cl VOUT 0 100p
+* A resistor for the load, because with an ideal sink the operating point can settle with
+* VOUT below ground and the pass device sourcing the whole current.
 
-* regulator in regulation, code 10000, transient path enabled
+* enable the transient path after the operating point
+ven en 0 pwl(0 0 2u 0 2.1u {vdd})
+
+* regulator in regulation, code 10000
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT 0 0 0 0 0 VIN s1 cm ea_core
-xtr VIN 0 VOUT cm vbp vbn VIN transient
+xtr VIN 0 VOUT cm vbp vbn en transient
 xcmp VIN 0 s1 0 0 cmp comparator
 xdrv VIN 0 s1 gate vbp vbn VIN driver
 xpass VIN VOUT gate VIN pass_device
@@ -25,16 +30,24 @@ vgpeak gpeak 0 dc 0
 .option rshunt=1e12
 
 .control
-* rest currents over the load range
+save v(gate) @n.xdrv.xpush.nsg13_lv_nmos[ids] @n.xdrv.xd.nsg13_lv_pmos[ids] @n.xtr.xod.nsg13_lv_pmos[ids] @n.xtr.xou.nsg13_lv_nmos[ids]
+
+* Rest currents from no load to 5 mA. Each point starts from the operating point with the
+* path disabled, where its detector gates are held at their bias, and is read 60 us after
+* the path is enabled. At ss_cold an operating point with the path enabled can settle with
+* its detectors on, a state that the power-up never reaches.
 set push_rest = 0
 set net_leak = 0
-foreach load 0 10u 100u 1m 5m
-  alter iload dc = $load
-  op
-  let push = @n.xdrv.xpush.nsg13_lv_nmos[ids]
-  let diode = @n.xdrv.xd.nsg13_lv_pmos[ids]
-  let into_cm = @n.xtr.xod.nsg13_lv_pmos[ids] - @n.xtr.xou.nsg13_lv_nmos[ids]
-  echo "at $load A: push path $&push A, gate diode $&diode A, transient path into cm $&into_cm A"
+foreach load 1e12 60k 6k 600 120
+  alter rload = $load
+  tran 100n 62u
+  meas tran push find @n.xdrv.xpush.nsg13_lv_nmos[ids] at=62u
+  meas tran diode find @n.xdrv.xd.nsg13_lv_pmos[ids] at=62u
+  meas tran source find @n.xtr.xod.nsg13_lv_pmos[ids] at=62u
+  meas tran sink find @n.xtr.xou.nsg13_lv_nmos[ids] at=62u
+  meas tran g find v(gate) at=62u
+  let into_cm = source - sink
+  echo "with $load ohm: push path $&push A, gate diode $&diode A, transient path into cm $&into_cm A"
   let push_na = 1e9*abs(push)
   if push_na > $push_rest
     set push_rest = $&push_na
@@ -43,16 +56,13 @@ foreach load 0 10u 100u 1m 5m
   if leak_na > $net_leak
     set net_leak = $&leak_na
   end
-  if $load = 5m
-    let g5 = v(gate)
-    set gate5 = $&g5
-  end
+  set gate_last = $&g
 end
 echo "push_rest_na = $push_rest"
 echo "cm_leak_na = $net_leak"
 
 * push current with s1 at VIN and the gate at its 5 mA level
-alter vgpeak dc = $gate5
+alter vgpeak dc = $gate_last
 op
 let push_peak_ua = 1e6*@n.xpeak.xpush.nsg13_lv_nmos[ids]
 echo "push_peak_ua = $&push_peak_ua"

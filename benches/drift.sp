@@ -24,7 +24,10 @@ vt3 t3 0 {b3*vdd}
 vt4 t4 0 {b4*vdd}
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT 0 t0 t1 t2 t3 t4 s1 cm ea_core
-xtr VIN 0 VOUT cm vbp vbn VIN transient
+xtr VIN 0 VOUT cm vbp vbn 0 transient
+* The transient path is held disabled. It is class B and off at rest (class_b bench), and
+* enabled, the operating point at ss_cold can settle with its detectors on, a state that the
+* power-up never reaches.
 xcmp VIN 0 s1 0 0 cmp comparator
 xdrv VIN 0 s1 gate vbp vbn VIN driver
 xpass VIN VOUT gate VIN pass_device

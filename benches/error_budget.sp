@@ -6,7 +6,9 @@ meridian-trim output error budget, nominal devices
 vsup VIN 0 dc {vdd}
 vref refs 0 0.12
 rref refs VREF 10k
-iload VOUT 0 dc 0
+rload VOUT 0 1e12
+* A resistor for the load, because with an ideal sink the operating point can settle with
+* VOUT below ground and the pass device sourcing the whole current.
 cl VOUT 0 100p
 
 * controls: calibration state or regulation, and the code
@@ -24,7 +26,9 @@ vt4 t4 0 dc {vdd}
 * regulator
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT cal t0 t1 t2 t3 t4 s1 cm ea_core
-xtr VIN 0 VOUT cm vbp vbn drv_en transient
+xtr VIN 0 VOUT cm vbp vbn 0 transient
+* The transient path is held disabled. It carries no current at rest beyond leakage (class_b
+* bench), and enabled at ss_cold the operating point can settle with its detectors on.
 vsense s1 s1c 0
 xcmp VIN 0 s1c az cmp_en cmp comparator
 xdrv VIN 0 s1 gate vbp vbn drv_en driver
@@ -36,6 +40,7 @@ xw3 fb 0 cparasitic c=5f
 
 .option abstol=1e-12 rshunt=1e12
 
+
 .control
 * calibration state at the power-up supply: current from the first stage into the
 * zeroed comparator at codes 10000 and 10001
@@ -45,7 +50,7 @@ alter vaz dc = $&vh
 alter vcmpen dc = $&vh
 alter vdrv dc = 0
 alter vpass dc = 0
-alter iload dc = 0
+alter rload = 1e12
 op
 let x = i(vsense)
 set i16 = $&x
@@ -62,7 +67,7 @@ alter vaz dc = 0
 alter vcmpen dc = 0
 alter vdrv dc = $&vh
 alter vpass dc = $&vh
-alter iload dc = 1m
+alter rload = 600
 op
 let x = v(xea.in_fb) - v(xea.in_ref)
 set d16 = $&x
@@ -91,12 +96,12 @@ echo "ref_mv = $ref_mv"
 set worst_lo = 1e3
 set worst_hi = -1e3
 foreach supply 0.9 1.2
-  foreach load 0 5m
+  foreach load 1e12 120
     alter vsup dc = $supply
-    alter iload dc = $load
+    alter rload = $load
     op
     let e = 5e3*(v(xea.in_fb) - v(xea.in_ref) + $correction)
-    echo "error at $supply V and $load A: $&e mV"
+    echo "error at $supply V with $load ohm: $&e mV"
     if e < $worst_lo
       set worst_lo = $&e
     end

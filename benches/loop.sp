@@ -13,7 +13,10 @@ cl VOUT 0 {cload+1f}
 * regulator in regulation, code 10000
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xea VIN 0 vbp vbpc vbn vbnc VREF fbx VOUT 0 0 0 0 0 VIN s1 cm ea_core
-xtr VIN 0 VOUT cm vbp vbn VIN transient
+xtr VIN 0 VOUT cm vbp vbn 0 transient
+* The transient path is held disabled. It is class B and off at rest (class_b bench), and
+* enabled, the operating point at ss_cold can settle with its detectors on, a state that the
+* power-up never reaches.
 xcmp VIN 0 s1 0 0 cmp comparator
 xdrv VIN 0 s1d gate vbp vbn VIN driver
 xpass VIN VOUT gate VIN pass_device

@@ -15,7 +15,9 @@ rload VOUT 0 600
 * regulator in regulation: cal, az and cmp_en low, drv_en and pass_en high
 xbias VIN 0 vbp vbpc vbn vbnc bias_ok bias
 xea VIN 0 vbp vbpc vbn vbnc VREF fb VOUT 0 t0 t1 t2 t3 t4 s1 cm ea_core
-xtr VIN 0 VOUT cm vbp vbn VIN transient
+xtr VIN 0 VOUT cm vbp vbn 0 transient
+* The transient path is held disabled. It carries no current at rest beyond leakage (class_b
+* bench), and enabled at ss_cold the operating point can settle with its detectors on.
 xcmp VIN 0 s1 0 0 cmp comparator
 xdrv VIN 0 s1 gate vbp vbn VIN driver
 xpass VIN VOUT gate VIN pass_device

@@ -187,10 +187,10 @@ pass device on.
      - 2.4 pF (40 um square)
    * - Gate resistor
      - rhigh, 2.5 Mohm at tt
-     - rhigh, 2.5 Mohm at tt
+     - rhigh, 4.9 Mohm at tt
    * - High-pass corner at tt
      - 64 kHz
-     - 27 kHz
+     - 13 kHz
    * - Detector current at rest, tt
      - 109 nA
      - 106 nA

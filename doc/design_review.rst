@@ -129,3 +129,152 @@ Cases from the second review
      - ``t_ready_us`` is the later of READY rising and VOUT entering 594 to
        606 mV for good, and the output at READY is a row.
      - ``power_up`` bench, row ``output_at_ready`` at 0 and 5 mA.
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist and its load-step waveform at tt
+was examined. Figures are from the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - C1
+     - The second stage had one active path against a diode-loaded gate,
+       not the push-pull stage of the specification.
+     - Blocks rows
+     - A class-B push path is added beside the pull path and the gate
+       diode: an NMOS follower from VIN into the gate, driven by s1. Body
+       effect keeps it off at rest (at most 3.5 nA, against 20 nA to
+       124 uA in the diode), and driven from the 5 mA state it sources 104
+       to 249 uA. The compensation note gives the analysis.
+     - ``class_b`` bench, rows ``push_rest_current`` (at most 10 nA) and
+       ``push_peak_current`` (at least 100 uA); ``loop`` bench.
+   * - C2
+     - Undershoot 200 to 231 mV and overshoot 235 to 270 mV against
+       150 mV.
+     - Blocks rows
+     - A class-B transient path drives the Miller plate cm: two detectors
+       coupled to VOUT, each behind a dead zone, mirror their excess into
+       cm. It is enabled by READY and its detector gates are held at their
+       bias until then. A wider transconductor and a 5 pF Miller capacitor
+       were tried first and broke the inner loop (design failures).
+     - ``load_step`` at every corner; own row ``ramp_excursion`` on the
+       accuracy bench (largest excursion during its supply and load ramps,
+       at most 150 mV, every corner and sample).
+   * - C3
+     - Inner margin 29 degrees at ss_cold, 0 pF, 100 uA.
+     - Blocks rows
+     - The nulling switch was too weak at mid-rail and 0.9 V. It is twice
+       as wide, and its PMOS sits in a well tied to cm.
+     - ``loop`` bench, row ``inner_phase_margin`` at every corner; planted
+       fault ``miller_wrong_node`` (now in the drawn core) at every corner.
+   * - C4
+     - The trim step followed absolute temperature and process (0.43 to
+       0.84 mV).
+     - Blocks rows
+     - The unit current is VREF over an rhigh resistor, forced by a small
+       loop whose input is a gate, so the VREF pin carries no current.
+       Common-mode sinks take the array's current back out of the folding
+       nodes. The step spreads 1.17 over the corners because the bias
+       current times rhigh does, and it stays above the 0.55 to 0.6 mV
+       target at tt and ss_cold.
+     - ``trim`` bench, rows ``trim_step``, ``trim_span``,
+       ``trim_decisions``; ``drift`` bench, stretch row.
+   * - C5
+     - At ss_cold, 0.9 V and 5 mA the gate sat near 0.15 V and the output
+       at READY read 571 mV.
+     - Blocks a row
+     - The pass device is 480 um by 0.15 um: the gate sits at 0.209 V with
+       0.285 V across the device, and it leaks a third of the divider
+       current at ff_hot. The output at READY at ss_cold and 5 mA is still
+       slew-limited by the first stage and reads about 585 mV. It is listed
+       as pending with its attempts.
+     - ``power_up``, row ``output_at_ready``.
+   * - C6
+     - 8 samples used most of the accuracy budget at ff_hot.
+     - Blocks a row
+     - The error was broken down at each corner by the ``error_budget``
+       bench: the first stage's operating point between calibration and
+       regulation gives 0.2 to 1.4 mV at 1 mA, line and load -1.5 to
+       +1.0 mV at tt and ss_cold, the reference filter 0.1 to 0.5 mV, and
+       a trim step 2.9 to 3.3 mV at the output. At ff_hot with no load the
+       output reads 8 to 11 mV high, because s1 sits above the first
+       stage's range there. The divider gives 0.97 mV sigma (``divider``
+       bench) and pass leakage is a third of the divider current. The
+       breakdown and its attempts are in the design failures, and the
+       ff_hot row is listed as pending.
+     - ``error_budget`` and ``divider`` benches; ``accuracy`` bench.
+   * - KEEP_LEVEL
+     - The controller had a parameter that nothing set.
+     - Minor
+     - Removed; the search clears the bit under trial when cmp is high.
+     - ``tests/test_controller_cosim.py``; planted fault
+       ``search_frozen``.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - S1
+     - A class-AB push path would add its transconductance to the Miller
+       loop at light load.
+     - Blocks rows
+     - The push path is class B (C1).
+     - ``class_b`` bench, row ``push_rest_current``; ``loop`` and
+       ``kick`` at every corner and load point.
+   * - S2
+     - A push path at the gate does not shrink the s1 swing.
+     - Blocks rows
+     - The transient path moves the Miller plate by the charge that the
+       first stage cannot supply within the edge (C2).
+     - ``load_step`` at every corner.
+   * - S3
+     - A transient path with rest current on s1 loads the first stage.
+     - Blocks a row
+     - No device of the path carries current at rest on s1 or cm. Its two
+       output devices are off behind dead zones, and their leakage
+       opposes, at most 1.4 nA net at ff_hot.
+     - ``class_b`` bench, row ``transient_path_leakage`` (at most 2 nA);
+       ``accuracy`` bench over 0 to 5 mA.
+   * - S4
+     - A load-adaptive first-stage tail breaks the calibration.
+     - Blocks a row
+     - Not used. The tail is fixed, and the only added paths act on cm in
+       transients.
+     - ``accuracy`` bench with mismatch samples at every corner.
+   * - S5
+     - A transient path on s1 is harmful in calibration, off or on.
+     - Blocks a row
+     - The path injects into cm, which the open Miller switch isolates
+       from s1 in calibration, and it is disabled and its gates held until
+       READY.
+     - ``accuracy`` bench and row ``code_error``; ``trim`` decisions;
+       ``class_b`` leakage row.
+   * - S6
+     - The quiescent budget did not add up.
+     - Minor
+     - The budget is kept as supply currents. The transient path adds
+       0.31 uA at rest at tt and the trim DAC 0.37 uA.
+     - ``quiescent`` bench, rows ``quiescent_current`` and the stretch row.
+   * - S7
+     - The trim span had little margin over the offset sigma.
+     - Costs margin
+     - The folding sinks have four times the first cut's area, so the
+       offset sigma is about 0.8 mV against a span of at least 8 mV.
+     - ``offset`` bench, row ``offset_coverage`` (200 samples a corner,
+       3 sigma of offset over span within +/-0.75); ``trim`` bench.

@@ -390,3 +390,29 @@ Offset bench
    regulation, with the folding nodes near 0.58 V. A 200 us power-up of one
    of them ended at 0.29 V, so the state was real. With the sinks all 200
    regulate.
+
+Operating points at ss_cold with the transient path enabled
+-----------------------------------------------------------
+
+With the drawn core extracted, operating points at ss_cold with the
+transient path enabled settled at light loads with the rise detector's gate
+89 mV above its bias, although nothing carries current through its
+resistor at DC. The detector then pushed 190 to 230 nA into cm, s1 went to
+VIN and the output to 555 mV. Five of the ten loop runs at ss_cold found no
+unity crossing, one kick run stopped, and the class_b and error_budget
+figures at ss_cold were wrong, while the power-up at ss_cold, a transient,
+regulated at 598.5 mV. Nodesets on VOUT and fb did not help. The benches
+built on operating points (loop, kick, drift, offset, error_budget and the
+forced sweep of accuracy) now hold the path disabled, where its gates are
+tied to their bias and its outputs clamped. The class_b bench reads the
+path's rest current 60 us after enabling it from such an operating point.
+
+Accuracy bench time with the drawn core
+---------------------------------------
+
+With the extracted core the accuracy bench took 197 s a run at tt and
+465 s at ss_cold, most of it in the 32 forced operating points, each of
+which needs about 10 s at ss_cold. The forced sweep now covers the held
+code and three codes either side. The input difference falls
+monotonically with the code, so a best code at an inner edge of the window
+reads as three codes off, which the code error row still fails.

@@ -34,10 +34,11 @@ xeu xu en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 * bias the rise detector
 xbnd bd bd VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbps bd vbp VIN VIN sg13_lv_pmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrd bd gd VSS rhigh w=0.5u l=900u
+xrd bd gd VSS rhigh w=0.5u l=1800u
 xcd vout gd cap_cmim w=40u l=40u
-* A larger capacitor than the fall side's, because the overshoot is the larger excursion at
-* ff_hot. 2.4 pF on VOUT, and the time constant is about 6 us.
+* A larger capacitor and resistor than the fall side's, because the overshoot is the larger
+* excursion at ff_hot and after a 20 us supply ramp to 1.2 V. 2.4 pF on VOUT and 4.9 Mohm
+* give about 12 us. Twice that on the fall side too made the supply ramp worse.
 
 * hold the gate at its bias while disabled
 xhdn gd en_n bd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

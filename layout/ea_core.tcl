@@ -48,6 +48,13 @@ proc via {lower upper x y} {
     }
 }
 
+# drop from metal lower at x y to a Metal3 track through a Metal4 riser
+proc riser {lower x y track} {
+    via $lower 4 $x $y
+    vwire m4 $x $y $track
+    via 3 4 $x $track
+}
+
 proc pin {name layer x y} {
     lassign [at $x $y] px py
     box values $px $py $px $py
@@ -629,19 +636,13 @@ proc draw_dac {} {
     bus l1 d 1.0
     bus l2 d 1.0
     foreach {x y net} {35.0 126.5 diode 57.0 126.5 drive} {
-        via 3 4 $x $y
-        vwire m4 $x $y [dict get $tracks $net]
-        via 3 4 $x [dict get $tracks $net]
+        riser 3 $x $y [dict get $tracks $net]
     }
     foreach {x y net} {40.0 125.5 tail 62.0 125.5 tail 79.81 125.5 tail} {
-        via 2 4 $x $y
-        vwire m4 $x $y [dict get $tracks $net]
-        via 3 4 $x [dict get $tracks $net]
+        riser 2 $x $y [dict get $tracks $net]
     }
     foreach {x y net} {44.19 127.72 vref 66.19 127.72 sense 82.0 126.22 vbp} {
-        via 1 4 $x $y
-        vwire m4 $x $y [dict get $tracks $net]
-        via 3 4 $x [dict get $tracks $net]
+        riser 1 $x $y [dict get $tracks $net]
     }
     via 2 3 84.19 125.5
     hwire m3 125.5 84.19 88.0
@@ -657,14 +658,10 @@ proc draw_dac {} {
     mos fol sg13_lv_nmos 2 2 2 112.0 138.8
     bus fol d 0.5
     foreach {x y net} {23.81 138.3 diode 68.81 138.3 drive 112.0 138.3 sense} {
-        via 2 4 $x $y
-        vwire m4 $x $y [dict get $tracks $net]
-        via 3 4 $x [dict get $tracks $net]
+        riser 2 $x $y [dict get $tracks $net]
     }
     foreach {x y net} {30.0 137.58 diode 75.0 137.58 diode 113.19 137.58 drive} {
-        via 1 4 $x $y
-        vwire m4 $x $y [dict get $tracks $net]
-        via 3 4 $x [dict get $tracks $net]
+        riser 1 $x $y [dict get $tracks $net]
     }
     via 3 4 111.0 139.3
     vwire m4 111.0 139.3 [dict get $tracks ug]

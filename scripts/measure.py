@@ -161,11 +161,21 @@ def code_at(time, bits, t, vdd):
     return sum((value_at(time, bit, t) > vdd / 2) << k for k, bit in enumerate(bits))
 
 
-def best_code(codes, difference, count=32):
-    """Code of a forced sweep that leaves the least input difference."""
+# the accuracy bench sweeps the held code and this many codes either side
+SWEEP_REACH = 3
+
+
+def best_code(codes, difference, held):
+    """Code of a forced sweep around the held code that leaves the least input difference.
+
+    The sweep must hold each code from held - SWEEP_REACH to held + SWEEP_REACH, clipped
+    to 0 and 31, once. The difference falls monotonically with the code, so a best code
+    at an inner edge of the window means that the true best lies at least that far off.
+    """
     codes = np.asarray(codes)
-    if sorted(codes.tolist()) != list(range(count)):
-        raise MeasureError(f"the sweep holds codes {codes.tolist()}, not each of 0 to {count - 1} once")
+    expected = list(range(max(0, held - SWEEP_REACH), min(31, held + SWEEP_REACH) + 1))
+    if sorted(codes.tolist()) != expected:
+        raise MeasureError(f"the sweep holds codes {codes.tolist()}, not each of {expected[0]} to {expected[-1]} once")
     magnitude = np.abs(np.asarray(difference))
     return int(codes[np.argmin(magnitude)]), float(np.min(magnitude))
 
@@ -226,7 +236,7 @@ def bench_accuracy(folder):
     code = code_at(time, bits, ACCURACY_HELD_AT, supply)
     sweep_path = os.path.join(folder, "sweep.dat")
     sweep = read_table(sweep_path)
-    best, residual = best_code(column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path))
+    best, residual = best_code(column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path), code)
     return {
         "code": code,
         "best_code": best,

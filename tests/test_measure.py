@@ -199,31 +199,39 @@ def sweep(best, held):
     """Held code on the transient's bits, and a forced sweep listed in scrambled order."""
     time = np.linspace(0, 640e-6, 6401)
     bits = [np.full(time.shape, ((held >> k) & 1) * 1.0) for k in range(5)]
-    codes = np.array([(7 * k + 3) % 32 for k in range(32)], dtype=float)
+    window = list(range(max(0, held - 3), min(31, held + 3) + 1))
+    codes = np.array(window[1::2] + window[0::2], dtype=float)
     difference = 0.6e-3 * (codes - best) + 0.1e-3
     return time, bits, codes, difference
 
 
-@pytest.mark.parametrize("best,held", [(13, 13), (13, 16), (0, 31), (31, 0)])
-def test_code_error(best, held):
+@pytest.mark.parametrize("best,held,found_code", [(13, 13, 13), (13, 15, 13), (15, 13, 15), (0, 31, 28), (31, 0, 3), (2, 1, 2)])
+def test_code_error(best, held, found_code):
     time, bits, codes, difference = sweep(best, held)
     assert measure.code_at(time, bits, measure.ACCURACY_HELD_AT, 1.0) == held
-    found, residual = measure.best_code(codes, difference)
-    assert found == best
-    assert residual == pytest.approx(0.1e-3, rel=1e-3)
+    found, residual = measure.best_code(codes, difference, held)
+    assert found == found_code
+    if found == best:
+        assert residual == pytest.approx(0.1e-3, rel=1e-3)
 
 
 def test_sweep_with_a_code_missing():
     _, _, codes, difference = sweep(13, 13)
     with pytest.raises(measure.MeasureError):
-        measure.best_code(codes[:31], difference[:31])
+        measure.best_code(codes[:-1], difference[:-1], 13)
 
 
 def test_sweep_with_a_code_twice():
     _, _, codes, difference = sweep(13, 13)
-    codes[5] = codes[6]
+    codes[2] = codes[3]
     with pytest.raises(measure.MeasureError):
-        measure.best_code(codes, difference)
+        measure.best_code(codes, difference, 13)
+
+
+def test_sweep_around_another_code():
+    _, _, codes, difference = sweep(13, 13)
+    with pytest.raises(measure.MeasureError):
+        measure.best_code(codes, difference, 20)
 
 
 def test_main_without_run_folder(monkeypatch):

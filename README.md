@@ -7,31 +7,34 @@ it trims its own error-amplifier offset with a five-bit successive-approximation
 search, in which the open-loop amplifier serves as its own comparator, and
 only then turns the pass device on.
 
-This is the first cut: every block exists as transistors on the kit's
-sg13_lv devices, rhigh and cap_cmim, and the whole regulator starts,
-calibrates and regulates at the typical corner. Nothing is drawn yet, so
-every figure below comes from the schematic.
+This is the second release. Every block is transistors on the kit's sg13_lv
+devices, rhigh and cap_cmim, and the amplifier core (ea_core: first stage,
+trim DAC, input switches and Miller capacitor) is drawn in Magic from the
+kit's device generators and simulated extracted inside the closed loop.
+The rest is simulated as schematic with junction areas and estimated wire
+loads. Every figure below says which.
 
 ## Block diagram
 
 ```
             VIN
              |
-  bias ------+---- vbp, vbpc, vbn, vbnc ----------------+
-  (beta multiplier, start-up, bias_ok)                   |
-     | bias_ok                                           |
-    por -- rst_n --> cal_ctrl (SystemVerilog) <-- CLK    |
-     ^ EN               | cal az cmp_en trim[4:0]        |
-                        | drv_en pass_en READY           |
-                        v                                v
-  VREF --> cal_switch --> ota (folded cascode) --s1--> driver --gate--> pass device --+-- VOUT
-           (soft start)   ^  f1 f2 ^              |   (current mode, 1:50)            |
-                          |        |              +--> comparator --cmp--> cal_ctrl  divider
-                          |     trim_dac                                             (beta 0.2)
-                          |                                                           |
-                          +------------------------- fb ------------------------------+
+  bias ------+---- vbp, vbpc, vbn, vbnc -----------------------------+
+  (beta multiplier, start-up, bias_ok)                                |
+     | bias_ok                                                        |
+    por -- rst_n --> cal_ctrl (SystemVerilog) <-- CLK                 |
+     ^ EN               | cal az cmp_en trim[4:0]                     |
+                        | drv_en pass_en READY                        |
+                        v                                             v
+  VREF --> cal_switch --> ota (folded cascode) --s1--> driver ----gate----> pass device --+-- VOUT
+           (soft start)   ^  f1 f2 ^           |  |    (pull path, 1:50 gate diode,         |
+                          |        |           |  |     class-B push path)                  |
+                          |     trim_dac       |  +--> comparator --cmp--> cal_ctrl        divider
+                          |     (V/R unit)     |                                          (beta 0.2)
+                          |                   cm <--- transient path <-- VOUT (class B)     |
+                          +------------------------- fb ------------------------------------+
 
-  ea_core = ota + trim_dac + cal_switch + 10 pF Miller capacitor (VOUT to s1, switched)
+  ea_core (drawn) = ota + trim_dac + cal_switch + 10 pF Miller capacitor (VOUT to cm, switched to s1)
 ```
 
 ## Ports
@@ -44,7 +47,7 @@ every figure below comes from the schematic.
 | VREF | input | 120 mV reference, driven through 10 kohm |
 | CLK | input | 100 kHz calibration clock |
 | EN | input | High to run. Low resets the controller, turns the pass device off and lets the divider discharge VOUT. On supply ramps slower than 10 us, EN must stay low until VIN has reached 0.9 V, so that the search never runs with a starved amplifier. |
-| READY | output | High once calibration is done and the soft start has ended (about 155 us after reset is released) |
+| READY | output | High once calibration is done and the soft start has ended (about 155 us after reset is released). It also enables the transient path. |
 
 The power-on reset releases about 5 us after VIN passes 0.74 V (tt) with the
 bias running and EN high. The controller then settles for two clock periods,
@@ -91,9 +94,15 @@ review in `doc/design_review.rst`.
 
 ## Use
 
-You need the machine's ngspice (with vlnggen and d_cosim), Verilator, the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
-and the sign-off command `signoff`.
+You need the machine's ngspice (with vlnggen and d_cosim), Verilator, Magic,
+the IHP SG13G2 kit under `PDK_ROOT`, a Python with the klayout module in
+`PYTHON_EXE`, Python 3 with numpy, matplotlib and pytest, and the sign-off
+command `signoff`.
+
+Draw the amplifier core and write its GDS and LVS schematic under
+`build/layout/`:
+
+    make layout
 
 Run the power-up simulation at typical and write its plot to
 `doc/power_up_tt.png`:
@@ -104,6 +113,47 @@ Run the tests (the measurement code and the controller in ngspice):
 
     make test
 
+Run each block's shortest bench at the corner crossings, outside CI (see
+`doc/crossings.rst`):
+
+    make crossings
+
+## Layout
+
+The amplifier core ea_core (first stage, trim DAC, input switches and
+soft-start filter, Miller capacitor with its switch and precharge) is drawn
+by `layout/ea_core.tcl`, a Magic Tcl script that places the kit's device
+generators and wires them by explicit Tcl placement. The input pair is
+common-centroid (ABBA), the folding sinks and the mirror are interdigitated,
+the DAC units sit in one array with a dummy row above and below, and every
+group has its guard ring and substrate ties. The 10 pF Miller capacitor is
+four 41 um squares, because one 82 um square passes the largest MIM device
+of the kit's rules. The kit's `sg13g2_inv_1` is placed from its own GDS.
+`make layout` runs Magic, adds the rhigh implant layers that Magic leaves
+out of its GDS (`layout/rhigh_marks.py`), and gathers the four block files
+into the schematic that LVS reads. The core measures 45,433 um2.
+
+`signoff/ea_core.toml` (kind analog) checks the core alone: zero DRC errors
+in the kit's KLayout decks as the sign-off runs them, an LVS match with
+netgen, and the trim step of the extracted core (`ea_trim` bench, at most
+0.7 mV). In `signoff/meridian_trim.toml` the core is the listed leaf with its
+layout, so every closed-loop bench simulates its extraction (capacitance
+only), and the drawn blocks no longer carry estimated wire loads.
+
+The project writes no script of its own for LU.b (substrate ties within
+20 um) or the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
+The sign-off's DRC runs the kit's deck, which holds both, and the project
+writes no check that the sign-off makes.
+
+Two points are open in the drawing. Part of the DAC array and the
+soft-start resistor string lie under the Miller capacitor's s1-side plate,
+so cm couples into the DAC's unit nodes and the 2 Mohm filter. DRC is
+clean and the extracted loop meets its rows, but moving the capacitor
+would remove the coupling. The DAC array has dummy rows but no dummy
+fingers at the ends of each row.
+
+![Layout of ea_core](doc/ea_core_layout.png)
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which runs every bench at
@@ -111,14 +161,19 @@ every corner of `signoff/meridian_trim.limits.toml` (a copy of the
 specification's locked limits) and holds each figure to its limit. Only a
 last line of SIGNOFF PASS is signed off. Until then CI prints SIGNOFF OPEN,
 and every item that is not met yet stands in `signoff/pending` with its
-figure and reason. CI (`.ci/run`) builds the controller from source, runs
-`make test`, then `signoff run` on each configuration, and prints the
-pending list.
+figure and reason. CI (`.ci/run`) builds the controller from source, draws
+the amplifier core (`make layout`), runs `make test`, then `signoff run` on
+each configuration (`signoff/meridian_trim.toml` and `signoff/ea_core.toml`),
+and prints the pending list.
 
-Two planted faults, each a patch applied to a copy, check that the benches
-can fail: the Miller capacitor switched onto the folding node f1 must fail
-the loop rows, and a search that never writes the trim register must fail
-the code error row.
+Three planted faults, each a patch applied to a copy whose first lines say
+that it is a deliberate test bug, check that the checks can fail:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| Miller switch wired to the folding node f1 in the drawn core | `tests/faults/miller_wrong_node.patch` (layout script, rebuilt by `make layout`) | `phase_margin` and `inner_phase_margin`, every corner |
+| Search that never writes the trim register | `tests/faults/search_frozen.patch` (controller, rebuilt by `make cosim`) | `code_error` |
+| Feedback-input via moved onto the in_ref line, shorting the amplifier inputs | `tests/faults/ea_core_input_short.patch` (layout script) | LVS of `signoff/ea_core.toml` |
 
 ## Simulation time
 
