@@ -7,7 +7,9 @@ meridian-trim closed-loop current kick
 vsup VIN 0 {vdd}
 vref refs 0 0.12
 rref refs VREF 10k
-iload VOUT 0 {iload}
+rload VOUT 0 {0.6/max(iload, 1e-12)}
+* A resistor for the load, because with an ideal sink the operating point can settle with
+* VOUT below ground and the pass device sourcing the whole current (extracted core, ss_cold).
 cl VOUT 0 {cload+1f}
 
 * regulator in regulation, code 10000

@@ -7,7 +7,9 @@ meridian-trim loop gain and kick
 vsup VIN 0 {vdd}
 vref refs 0 0.12
 rref refs VREF 10k
-iload VOUT 0 {iload}
+rload VOUT 0 {0.6/max(iload, 1e-12)}
+* A resistor for the load, because with an ideal sink the operating point can settle with
+* VOUT below ground and the pass device sourcing the whole current (extracted core, ss_cold).
 cl VOUT 0 {cload+1f}
 
 * regulator in regulation, code 10000
@@ -30,6 +32,7 @@ vfb fbx fb dc 0 ac 0
 ifb 0 fbx dc 0 ac 0
 vs1 s1d s1 dc 0 ac 0
 is1 0 s1d dc 0 ac 0
+
 
 .control
 set wr_singlescale

@@ -226,8 +226,15 @@ Measured margins
 ----------------
 
 Margins in degrees from ``signoff sim signoff/meridian_trim.toml loop``
-at each corner, on the schematic with the project's bias. The kick bench
-decays at every point.
+at each corner, with the amplifier core as schematic (before it was drawn)
+and the project's bias. The kick bench decays at every point.
+
+With the drawn core extracted the worst outer and inner margins are 72.6
+and 51.1 degrees at tt and 70.4 and 51.3 degrees at ff_hot (loop,
+extracted). At ss_cold the operating point of the loop bench does not
+converge on the extracted core, so no margin is read there (see the
+design failures); the schematic core reads 73.3 and 46.3 degrees at
+ss_cold on the same revision (loop with ``--schematic``).
 
 .. list-table::
    :header-rows: 1

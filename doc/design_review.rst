@@ -201,11 +201,13 @@ was examined. Figures are from the schematic unless they say extracted.
      - 8 samples used most of the accuracy budget at ff_hot.
      - Blocks a row
      - The error was broken down at each corner by the ``error_budget``
-       bench: the first stage's operating point between calibration and
-       regulation gives 0.2 to 1.4 mV at 1 mA, line and load -1.5 to
-       +1.0 mV at tt and ss_cold, the reference filter 0.1 to 0.5 mV, and
-       a trim step 2.9 to 3.3 mV at the output. At ff_hot with no load the
-       output reads 8 to 11 mV high, because s1 sits above the first
+       bench (nominal devices, extracted core): the first stage's operating
+       point between calibration and regulation gives -0.1 to 1.3 mV at
+       1 mA, line and load -0.4 to +1.0 mV at tt, the reference filter 0.0
+       to 0.3 mV, and a trim step 2.9 to 3.3 mV at the output. At ss_cold
+       the points with no load do not converge on the extracted core, and
+       the schematic core read -1.5 to +0.3 mV there. At ff_hot with no load
+       the output reads 9 to 11 mV high, because s1 sits above the first
        stage's range there. The divider gives 0.97 mV sigma (``divider``
        bench) and pass leakage is a third of the divider current. The
        breakdown and its attempts are in the design failures, and the

@@ -407,6 +407,29 @@ forced sweep of accuracy) now hold the path disabled, where its gates are
 tied to their bias and its outputs clamped. The class_b bench reads the
 path's rest current 60 us after enabling it from such an operating point.
 
+Operating points at ss_cold on the extracted core
+-------------------------------------------------
+
+With the drawn core extracted, no operating point of the loop bench at
+ss_cold converges: dynamic and true gmin stepping and source stepping all
+fail, and ngspice falls back to its transient operating point, which
+returns an unsettled state (in_ref at 99 mV, VOUT at 562 mV, loop bench at
+ss_cold, 100 pF, no load). The AC sweep around that state reads 22 degrees
+at one point and no crossing at others. The same bench on the schematic
+core converges by gmin stepping at every point and reads at least 73.3 and
+46.3 degrees (``signoff sim ... loop --corner ss_cold --schematic``), and
+the extracted core converges at tt and ff_hot. Tried, on that run's deck:
+nodesets on VOUT, fb, the bias lines and s1; a larger rshunt; KLU; trap
+integration; gmin of 1e-10 and 1e-11; more gmin and source steps; longer
+transient operating points through the optran option (which left the
+result unchanged, so it may not have taken effect); removing the eight
+1e15 ohm resistors that the extraction puts on floating wire pieces. None
+converged. An ideal load sink also let the operating point settle with
+VOUT below ground, so loop and kick now load VOUT with a resistor. The
+loop and kick rows at ss_cold are listed as pending until the operating
+point converges; the transient benches (power-up, load step, line,
+accuracy) run on the extracted core at every corner.
+
 Accuracy bench time with the drawn core
 ---------------------------------------
 

@@ -45,7 +45,7 @@ def main(argv):
     axis.axhspan(0.594, 0.606, color="C2", alpha=0.2, label="600 mV +/- 1%")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Power-up at tt, 1 mA, 100 pF (schematic)")
+    axis.set_title("Power-up at tt, 1 mA, 100 pF (core extracted)")
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

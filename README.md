@@ -56,41 +56,58 @@ enables the driver, and raises READY five periods later.
 
 ## Results
 
-All figures are from the schematic, at tt (1.0 V, 27 C), with 100 pF unless
-stated. Each names the bench and the command that made it:
-`signoff sim signoff/meridian_trim.toml BENCH --corner tt`. The corners and
-the rows that miss are listed in `signoff/pending`, which CI prints.
+Figures from `signoff sim signoff/meridian_trim.toml BENCH --corner CORNER` on
+this revision, with 100 pF unless stated. "Extracted" means that the drawn
+core was simulated from its extraction (capacitance only) inside the loop,
+with every other block as schematic. The rows that miss, and why, are in
+`signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Bench (run) |
-|---|---|---|---|
-| Output after start-up (regulates_typical) | 585 to 615 mV | 598.3 mV | power_up |
-| Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | power_up |
-| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.2 mV | power_up |
-| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.7 to 599.2 mV | power_up |
-| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.3 mV | power_up_slow |
-| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.6 to 600.7 mV (588.8 to 611.8 mV over the three corners) | accuracy |
-| Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 LSB (also at ss_cold and ff_hot) | accuracy |
-| Line regulation at 1 mA | at most 15 mV/V | 0.84 mV/V | line |
-| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 203 mV (missed) | load_step |
-| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 235 mV (missed) | load_step |
-| Loop phase margin, ten load points | at least 40 deg | 76.5 deg worst | loop |
-| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 46.8 deg worst | loop |
-| Ringing after a current kick, late against early | at most 0.5 (own row) | below 1e-5 | kick |
-| Bias current after 10 us and 1 ms ramps | at least 95% | 100% | bias_start |
-| Quiescent current, 1.0 V, no load | at most 16 uA | 3.9 uA | quiescent |
-| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 1.46% (missed) | drift |
-| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.61 mV | trim |
-| Trim span each side | at least 7.7 mV (own row) | 9.4 mV | trim |
-| Comparator decisions at a quarter step | all four right (own row) | all four right | trim |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
+|---|---|---|---|---|---|
+| Output after start-up (regulates) | 585 to 615 mV | 598.3 mV | 598.1 mV | 598.8 mV | power_up, extracted |
+| Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | 175.0 us | 165.0 us | power_up, extracted |
+| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.3 mV | 598.5 mV | 611.3 mV | power_up, extracted |
+| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.9 to 599.2 mV | 584.9 mV at 5 mA (missed) | 610.8 mV at no load (missed) | power_up, extracted |
+| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.3 mV | 598.1 mV | 598.8 mV | power_up_slow, extracted |
+| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.1 to 601.8 mV | 594.5 to 600.7 mV | 597.5 to 617.5 mV (missed) | accuracy, extracted |
+| Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 | 0 to 1 | 0 to 1 | accuracy, extracted |
+| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 128.2 to 141.5 mV | 120.2 to 134.8 mV | 119.8 to 133.6 mV | accuracy, extracted |
+| Line regulation at 1 mA | at most 15 mV/V | 1.17 mV/V | 1.08 mV/V | 2.44 mV/V | line, extracted |
+| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 106.3 mV | 122.2 mV | 96.0 mV | load_step, extracted |
+| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 114.4 mV | 89.4 mV | 140.1 mV | load_step, extracted |
+| Loop phase margin, ten load points | at least 40 deg | 72.6 deg | 73.3 deg (schematic core); not converged on the extracted core | 70.4 deg | loop |
+| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 51.1 deg | 46.3 deg (schematic core); not converged on the extracted core | I70.4 deg | loop |
+| Ringing after a current kick, late against early | at most 0.5 (own row) | 1.1e-5 | 0.019 | 1.0e-6 | kick, extracted |
+| Bias current after 10 us and 1 ms ramps | at least 95% | 100% | 100% | 100% | bias_start, schematic |
+| Quiescent current, 1.0 V, no load | at most 16 uA (stretch 8 uA) | 4.55 uA | | | quiescent, extracted |
+| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.081% | 0.059% | 0.074% | drift, extracted |
+| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.633 mV | 0.676 mV | 0.581 mV | trim, extracted |
+| Trim span each side | at least 7.7 mV (own row) | 9.72 mV | 10.31 mV | 8.76 mV | trim, extracted |
+| Comparator decisions at a quarter step | all four right (own row) | right | right | right | trim, extracted |
+| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.25 to 0.24 | -0.23 to 0.22 | -0.29 to 0.28 | offset, extracted |
+| Divider ratio error at the output, 3 sigma of 200 samples | within +/-3 mV (own row) | -2.92 to 2.88 mV | -2.92 to 2.88 mV | -2.92 to 2.88 mV | divider, schematic |
+| Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.5 nA | class_b, extracted |
+| Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.5 uA | 104.2 uA | class_b, extracted |
+| Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.43 nA | class_b, extracted |
 
-The power-up at tt with 1 mA and 100 pF, from `make power-up-plot`:
+The offset sigma is 0.80 mV at tt, 0.78 mV at ss_cold and 0.84 mV at
+ff_hot (offset, 200 samples, extracted), and the divider's 0.97 mV at the
+output (divider, 200 samples, schematic). The `error_budget` bench breaks
+the output error down at each corner (doc/design_review.rst, C6). The drawn
+core alone, in `signoff/ea_core.toml`, has a trim step of 0.633, 0.677 and
+0.581 mV at the three corners (ea_trim, extracted).
+
+The power-up at tt with 1 mA and 100 pF, from `make power-up-plot`
+(extracted core):
 
 ![Power-up at tt](doc/power_up_tt.png)
 
-The hand analysis of the compensation and the loop figures at every load
-point are in `doc/compensation.rst`. Design failures met so far, with their
-causes and fixes, are in `doc/failures.rst`, and the answers to the plan's
-review in `doc/design_review.rst`.
+The hand analysis of the compensation, the second stage and the transient
+path, and the loop figures at every load point, are in
+`doc/compensation.rst`. The corner crossings are in `doc/crossings.rst`,
+the design failures with their causes and fixes in `doc/failures.rst`, and
+the answers to both reviews of the plan and to the review of the first cut
+in `doc/design_review.rst`.
 
 ## Use
 
@@ -177,22 +194,29 @@ that it is a deliberate test bug, check that the checks can fail:
 
 ## Simulation time
 
-CPU time of each bench at tt, from `signoff sim signoff/meridian_trim.toml BENCH --corner tt`
-(schematic, one ngspice thread a run, user time of all its runs on this machine):
+CPU time of each bench at tt, from `/usr/bin/time signoff sim
+signoff/meridian_trim.toml BENCH --corner tt` on this revision (extracted
+core, one ngspice thread a run, user time of all its runs on this machine
+while other runs shared it). The extracted core makes a run about 2.3 times
+slower than the schematic of the first release, and operating points at
+ss_cold 4 to 10 times slower than at tt.
 
-| Bench | Runs at tt | CPU time | Per run |
+| Bench | Runs at tt | CPU time at tt | Per run |
 |---|---|---|---|
-| power_up (260 us with calibration) | 5 | 99 s | 20 s |
-| power_up_slow (1.3 ms ramp and calibration) | 1 | 45 s | 45 s |
-| accuracy (640 us with calibration, then 32 operating points) | 8 samples | 2073 s for 24 runs at the three corners | 86 s |
-| line | 1 | 29 s | 29 s |
-| load_step | 1 | 32 s | 32 s |
-| loop (four AC sweeps) | 10 | 31 s | 3 s |
-| kick | 10 | 155 s | 15 s |
-| bias_start | 2 | 5 s | 3 s |
-| quiescent | 1 | 20 s | 20 s |
-| drift (34 operating points) | 1 | 20 s | 20 s |
-| trim | 1 | 17 s | 17 s |
+| power_up (260 us with calibration) | 5 | 235 s | 47 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 | 78 s | 78 s |
+| accuracy (640 us with calibration, then 7 operating points) | 8 samples | 967 s | 121 s |
+| line | 1 | 49 s | 49 s |
+| load_step | 1 | 55 s | 55 s |
+| loop (four AC sweeps) | 10 | 120 s | 12 s |
+| kick | 10 | 373 s | 37 s |
+| bias_start | 2 | 6 s | 3 s |
+| quiescent | 1 | 45 s | 45 s |
+| drift (35 operating points) | 1 | 103 s (368 s at ss_cold) | 103 s |
+| trim | 1 | 47 s | 47 s |
+| class_b (five 62 us transients) | 1 | 29 s | 29 s |
+| error_budget (10 operating points) | 1 | 18 s | 18 s |
+| offset (2 operating points) | 200 samples | 773 s (2747 s at ss_cold) | 3.9 s |
+| divider | 200 samples | 32 s | 0.2 s |
 
-Every calibration transient stays under the 3 CPU-minutes that the 30-minute
-CI budget allows.
+CI_TIME_LINE
