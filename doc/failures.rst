@@ -426,9 +426,12 @@ result unchanged, so it may not have taken effect); removing the eight
 1e15 ohm resistors that the extraction puts on floating wire pieces. None
 converged. An ideal load sink also let the operating point settle with
 VOUT below ground, so loop and kick now load VOUT with a resistor. The
-loop and kick rows at ss_cold are listed as pending until the operating
-point converges; the transient benches (power-up, load step, line,
-accuracy) run on the extracted core at every corner.
+loop rows at ss_cold are listed as pending until the operating point
+converges. With the resistive load the kick bench is met at ss_cold. The
+sign-off run of CI notes that line, load_step, loop, drift, kick and
+class_b each had an operating point that converged only by the transient
+fallback, so their ss_cold figures on the extracted core carry that
+caveat.
 
 Accuracy bench time with the drawn core
 ---------------------------------------

@@ -219,4 +219,9 @@ ss_cold 4 to 10 times slower than at tt.
 | offset (2 operating points) | 200 samples | 773 s (2747 s at ss_cold) | 3.9 s |
 | divider | 200 samples | 32 s | 0.2 s |
 
-CI_TIME_LINE
+CI (`.ci/run`) on a clean clone beside a copy of the shared folder, with an
+empty HOME, took 1938 s (32 minutes) on 8 cores: 72 s for
+`signoff/ea_core.toml` and 1842 s for `signoff/meridian_trim.toml` (1303 s
+for the rows, 538 s for the planted faults). That is over the 30 minutes
+that CI aims at. The 600 offset runs (2747 CPU-seconds at ss_cold alone)
+and the 24 accuracy runs take the most.
