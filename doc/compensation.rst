@@ -65,13 +65,13 @@ At rest the pull transconductor and the gate diode carry the same current,
 so s1 sits 10 to 120 mV above the gate. The push follower has the gate as
 its source and VSS as its bulk, so body effect raises its threshold by the
 gate voltage, and it carries under 4 nA at every corner and load point
-(operating points, schematic), against 20 nA to 124 uA in the diode. Its
+(class_b bench, extracted), against 20 nA to 124 uA in the diode. Its
 transconductance at rest is below 0.2% of the diode's. A class-AB push path
 would add its transconductance to the pull path's and take the Miller loop
 at no load and 100 pF to about 20 degrees, so the push path is held class B
 and the small-signal analysis of the first cut stands. Driven from the 5 mA
 state with s1 at VIN it sources 177 uA at tt, 249 uA at ss_cold and 104 uA
-at ff_hot (operating points, schematic).
+at ff_hot (class_b bench, extracted).
 
 The pass device is 480 um by 0.15 um. At ss_cold, 0.9 V and 5 mA with
 0.285 V across it the gate sits at 0.209 V, so the driver's pull-down stays
@@ -191,17 +191,18 @@ pass device on.
    * - High-pass corner at tt
      - 64 kHz
      - 13 kHz
-   * - Detector current at rest, tt
+   * - Detector current at rest, tt (scratch deck, schematic)
      - 109 nA
      - 106 nA
-   * - Output leakage into cm at ff_hot
+   * - Output leakage into cm at ff_hot (class_b, extracted)
      - 5.2 nA out
      - 3.8 nA in
 
 The path carries no current at rest on s1 or cm beyond the off leakage of
 its two output devices, which oppose each other and leave at most 1.4 nA
-net at ff_hot (operating points at 0, 10 uA and 5 mA, schematic). Its rest
-supply current is 0.31 uA at tt. Since the output devices are off at rest,
+net at ff_hot (class_b bench, extracted). Its rest supply current is
+0.31 uA at tt (operating point of a scratch deck during the design,
+schematic). Since the output devices are off at rest,
 the path adds nothing to the small-signal loop gain; only the coupling
 capacitors load VOUT, which moved the inner margin at tt, no load and 0 pF
 by about 3 degrees.

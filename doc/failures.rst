@@ -222,8 +222,9 @@ Load steps of the first cut
 The first cut missed the undershoot and overshoot rows at every corner (200
 to 231 mV and 235 to 270 mV). The pull transconductor needs s1 to move by
 about 0.28 V between 0.1 and 5 mA, and s1 follows VOUT through the Miller
-capacitor within a 2 us edge. Attempts, each on the schematic with a load
-step from a steady operating point at code 10000:
+capacitor within a 2 us edge. Attempts 1 and 2, and the first figures of 3,
+come from scratch decks during the design (schematic, a load step from a
+steady operating point at code 10000), which are not kept in the project:
 
 1. A wider transconductor (80 um and 200 um in place of 20 um), which
    keeps it in weak inversion and shrinks the swing of s1 to 195 and
@@ -238,8 +239,9 @@ step from a steady operating point at code 10000:
    transconductor and capacitor. The undershoot fell to 73 to 102 mV and the
    overshoot to 94 to 117 mV with a weak dead zone, whose output devices
    then leaked 23 nA into cm at ff_hot. With the dead zone set for under
-   2 nA net and a larger rise-side capacitor, the rows read 93 to 113 mV and
-   84 to 135 mV (load_step at the three corners, schematic). This was kept.
+   2 nA net and a larger rise-side capacitor and resistor, the rows read 96
+   to 122 mV and 89 to 140 mV (load_step at the three corners, extracted
+   core, CI run). This was kept.
 
 Transient path: dead zone against leakage
 -----------------------------------------
@@ -442,3 +444,35 @@ which needs about 10 s at ss_cold. The forced sweep now covers the held
 code and three codes either side. The input difference falls
 monotonically with the code, so a best code at an inner edge of the window
 reads as three codes off, which the code error row still fails.
+
+Drawing the amplifier core
+--------------------------
+
+Each item was found by the sign-off's DRC or LVS of ``signoff/ea_core.toml``
+on the layout of the moment, and mended in ``layout/ea_core.tcl``.
+
+1. The generators' gate vias on 1 um fingers came 0.15 um from the source
+   and drain pads (M2.b). Gate vias are off, and the gates are reached on
+   Metal1.
+2. Via1 on 0.2 um Metal1 missed its enclosure (V1.c). Metal1 pads are now
+   0.3 um.
+3. The rhigh marks drawn over the poly only gave Rhi.a and Rhi.f errors,
+   because Magic draws the resistor body on PolyRes. The marks now cover
+   the body and both heads, 0.18 um wider on every side.
+4. On the small switches the source and drain Metal1 ran into the gate
+   contact (M1.b), and with one gate contact the generator shifted the
+   device by 0.095 um. Both gate contacts are kept, with sideways exits,
+   and the unused one lengthened for M1.d.
+5. The top-plate bridges between the four Miller capacitor pieces were too
+   short, left plates open and broke TM1.b and MIM.e. They now overlap both
+   plates. One 82 um piece would have passed MIM.g.
+6. A DAC bit line ran beside the array's lines (M3.b), and the u4 column
+   stopped short of the lower rows (LVS open). Both rerouted.
+7. The array's middle row sat 20.25 um from the well ring (LU.a). The ring
+   was moved in.
+8. The ea_trim bench on the extracted core read a 29.9 mV step at ss_cold,
+   because its operating point fell back to a transient one without
+   rshunt. The option is back, and the step reads 0.677 mV.
+9. LVS against the block files refused the estimated wire loads as ideal
+   elements. The drawn blocks no longer carry them, as their extraction
+   gives the drawn ones.

@@ -28,7 +28,7 @@ xzu xu vbn VSS VSS sg13_lv_nmos w=1.5u l=4u ng=1 as=0.4p ad=0.4p ps=3u pd=3u
 xmu xu xu VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xou cm xu VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Pulls the Miller plate down, about 6.7 times the excess. Minimum length, because a longer
-* lv NMOS leaks more when off. It leaks about 5 nA at ff_hot, against the 7 nA of xod.
+* lv NMOS leaks more when off. It leaks about 5 nA at ff_hot, against the 4 nA of xod.
 xeu xu en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * bias the rise detector
@@ -46,6 +46,8 @@ xhdn gd en_n bd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 * detect a rising output
 xdd xd gd VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xzd xd vbp VIN VIN sg13_lv_pmos w=2.2u l=4u ng=1 as=0.6p ad=0.6p ps=3.6u pd=3.6u
+* A wider dead zone than the fall side's. At 1.5 um the rise detector's current at ss_cold
+* already passed it when READY rose.
 xmd xd xd VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xod cm xd VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pushes the Miller plate up

@@ -148,7 +148,8 @@ four 41 um squares, because one 82 um square passes the largest MIM device
 of the kit's rules. The kit's `sg13g2_inv_1` is placed from its own GDS.
 `make layout` runs Magic, adds the rhigh implant layers that Magic leaves
 out of its GDS (`layout/rhigh_marks.py`), and gathers the four block files
-into the schematic that LVS reads. The core measures 45,433 um2.
+into the schematic that LVS reads. The core measures 45,433 um2 (its
+area figure in `signoff run signoff/ea_core.toml`, drawn layout).
 
 `signoff/ea_core.toml` (kind analog) checks the core alone: zero DRC errors
 in the kit's KLayout decks as the sign-off runs them, an LVS match with
