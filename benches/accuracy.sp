@@ -72,7 +72,9 @@ xmtr en_tr READY 0 force VIN 0 sg13g2_mux2_1
 set wr_singlescale
 set wr_vecnames
 save v(sup) v(VOUT) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 100n 640u 0 100n
+* Steps of at most 250 ns: every plateau and the excursion read within 0.1 mV of 100 ns steps,
+* in 81% of the time (scratch copies of one ss_cold sample).
+tran 100n 640u 0 250n
 wrdata accuracy.dat v(sup) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 * output over supply and load, settled part of each plateau

@@ -28,12 +28,22 @@ xdiv VOUT fb 0 divider
 ikick VOUT 0 pulse(0 {20u+iload/20} 20u 10n 10n 200n 1)
 
 .control
+* At 0.9 V the operating point is found by a 2 ms transient from the supplies, with Newton, gmin
+* and source stepping skipped: on the extracted core at ss_cold all three fail, and ngspice's
+* default 10 us transient leaves VOUT tens of mV short at no load and 100 pF. At 1.0 and 1.2 V
+* Newton converges, and the transient from the supplies stopped on a step too small at some load
+* points (Design failures, "Operating points at ss_cold on the extracted core").
+if vdd_c < 0.95
+  optran 0 0 0 10u 2m 0
+end
 set wr_singlescale
 set wr_vecnames
 save v(VOUT)
 
-* kick the closed loop at 20 us
-tran 10n 80u
+* kick the closed loop at 20 us. Steps of at most 20 ns resolve ringing up to about 10 MHz; 10 ns
+* took twice the time and moved the ratio by under 10% (scratch copies of three tt runs).
+tran 20n 80u
 wrdata loop_kick.dat v(VOUT)
 .endc
+.csparam vdd_c = {vdd}
 .end

@@ -22,6 +22,14 @@ xdut VIN 0 VOUT VREF CLK EN READY meridian_trim
 xwready READY 0 cparasitic c=20f
 
 .control
+* At 0.9 V the operating point is found by a 2 ms transient from the supplies, with Newton, gmin
+* and source stepping skipped: on the extracted core at ss_cold all three fail, and ngspice's
+* default 10 us transient leaves VOUT tens of mV short at no load and 100 pF. At 1.0 and 1.2 V
+* Newton converges, and the transient from the supplies stopped on a step too small at some load
+* points (Design failures, "Operating points at ss_cold on the extracted core").
+if vdd_c < 0.95
+  optran 0 0 0 10u 2m 0
+end
 save v(VOUT)
 tran 100n 420u 0 100n
 meas tran v_low avg v(VOUT) from=300u to=320u
@@ -29,4 +37,5 @@ meas tran v_high avg v(VOUT) from=400u to=420u
 let line_mv_per_v = abs(1e3*(v_high - v_low)/0.3)
 echo "line_mv_per_v = $&line_mv_per_v"
 .endc
+.csparam vdd_c = {vdd}
 .end

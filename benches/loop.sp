@@ -35,6 +35,14 @@ is1 0 s1d dc 0 ac 0
 
 
 .control
+* At 0.9 V the operating point is found by a 2 ms transient from the supplies, with Newton, gmin
+* and source stepping skipped: on the extracted core at ss_cold all three fail, and ngspice's
+* default 10 us transient leaves VOUT tens of mV short at no load and 100 pF. At 1.0 and 1.2 V
+* Newton converges, and the transient from the supplies stopped on a step too small at some load
+* points (Design failures, "Operating points at ss_cold on the extracted core").
+if vdd_c < 0.95
+  optran 0 0 0 10u 2m 0
+end
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(fb) v(fbx) v(s1) v(s1d) i(vs1) i(vfb)
@@ -61,4 +69,5 @@ wrdata loop_s1_i.dat i(vs1)
 alter is1 acmag=0
 
 .endc
+.csparam vdd_c = {vdd}
 .end

@@ -26,12 +26,13 @@ xw1 s1 0 cparasitic c=10f
 xw2 gate 0 cparasitic c=20f
 xw3 fb 0 cparasitic c=5f
 
-* trim code lines at logic levels
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
+* trim code lines at logic levels, all five from one source: 0 V is code 00000 and vdd 11111
+vtall tall 0 0
+et0 t0 0 tall 0 1
+et1 t1 0 tall 0 1
+et2 t2 0 tall 0 1
+et3 t3 0 tall 0 1
+et4 t4 0 tall 0 1
 
 * The direct Newton start fails on every sample and falls back to gmin stepping, so it is
 * skipped.
@@ -40,26 +41,29 @@ vt4 t4 0 0
 .control
 save v(xea.in_fb) v(xea.in_ref) v(VOUT)
 
-* solve at code 00000
-op
-let d = v(xea.in_fb) - v(xea.in_ref)
-set d0 = $&d
-set vout0 = $&v(VOUT)
-
-* solve at code 11111
-alter vt0 dc = $&vdd_c
-alter vt1 dc = $&vdd_c
-alter vt2 dc = $&vdd_c
-alter vt3 dc = $&vdd_c
-alter vt4 dc = $&vdd_c
-op
-let d = v(xea.in_fb) - v(xea.in_ref)
-set d31 = $&d
-set vout31 = $&v(VOUT)
+* Solve at code 00000, then at 11111 as the second point of a DC sweep, which starts from the
+* first solution. Two separate operating points took 1.7 times as long (tt, one sample).
+dc vtall 0 $&vdd_c $&vdd_c
+let dd = v(xea.in_fb) - v(xea.in_ref)
+let vo = v(VOUT)
+let last = length(dd) - 1
+if last lt 1
+  echo "the sweep stopped before code 11111"
+  quit 1
+end
+let x = dd[0]
+set d0 = $&x
+let x = dd[last]
+set d31 = $&x
+let x = vo[0]
+set vout0 = $&x
+let x = vo[last]
+set vout31 = $&x
 echo "codes 0 and 31: fb - vref of $d0 and $d31 V, output $vout0 and $vout31 V"
 
-* reject a solution outside regulation
-let lost = abs($d0) gt 0.05 or abs($d31) gt 0.05 or $vout0 lt 0.3 or $vout31 lt 0.3
+* reject a solution outside regulation: at ss_cold on the extracted core, where gmin and source
+* stepping fail, ngspice's 10 us transient fallback can leave VOUT near 0.41 V
+let lost = abs($d0) gt 0.05 or abs($d31) gt 0.05 or abs($vout0 - 0.6) gt 0.1 or abs($vout31 - 0.6) gt 0.1
 if lost
   echo "the loop is out of regulation at code 0 or 31"
   quit 1

@@ -73,6 +73,34 @@ and the small-signal analysis of the first cut stands. Driven from the 5 mA
 state with s1 at VIN it sources 177 uA at tt, 249 uA at ss_cold and 104 uA
 at ff_hot (class_b bench, extracted).
 
+The pull transconductor's mirror input has a shunt beside it: an NMOS
+diode four times the mirror's input device, in series with a current
+source of five bias-unit fingers (1 uA). The reason is the amplifier's
+output range. At ff_hot with no load the pass device conducts the divider
+current with only about 50 mV of gate drive, so the pull path carries
+about 40 nA and, without the shunt, the transconductor needs only 0.12 V of
+gate drive: s1 sat 0.12 V below VIN, where the first stage's PMOS cascode
+and mirror are both in triode, and the output read 10.5 mV high
+(error_budget deck at ff_hot, 1.2 V, no load, before the change). With the
+shunt the transconductor carries five times the mirror current at light
+load, so s1 sits n UT ln 5, about 50 mV, lower, and the same deck reads
+4.0 mV (schematic core, scratch copy of the deck) and 4.1 mV (error_budget
+at ff_hot, extracted core).
+
+At light load the shunt leaves the small-signal loops as they were. The
+transconductor's gm rises five times with its current, and the shunt, a
+diode of the same type at the same gate voltage, takes four fifths of the
+signal current, so the transconductance from s1 into the gate is
+unchanged, and the node a pole moves up (five times the conductance
+against about three times the capacitance). Once the shunt reaches its
+1 uA cap, from about 10 uA of load, it takes no signal, while the
+transconductor still carries the 1 uA beside the mirror current. From
+there to about 1 mA the Miller loop's transconductance is higher by the
+ratio of the two currents: at ss_cold, 0 pF and 100 uA the inner
+crossover moved from 31 to 47 MHz and the inner margin from 73.9 to 58.8
+degrees (loop at ss_cold, extracted, before and after the change). The
+margins after the change are in the table below.
+
 The pass device is 480 um by 0.15 um. At ss_cold, 0.9 V and 5 mA with
 0.285 V across it the gate sits at 0.209 V, so the driver's pull-down stays
 in saturation. The length of 0.15 um rather than 0.13 um cuts its leakage at
@@ -226,16 +254,10 @@ path leaves that case no worse.
 Measured margins
 ----------------
 
-Margins in degrees from ``signoff sim signoff/meridian_trim.toml loop``
-at each corner, with the amplifier core as schematic (before it was drawn)
-and the project's bias. The kick bench decays at every point.
-
-With the drawn core extracted the worst outer and inner margins are 72.6
-and 51.1 degrees at tt and 70.4 and 51.3 degrees at ff_hot (loop,
-extracted). At ss_cold the operating point of the loop bench does not
-converge on the extracted core, so no margin is read there (see the
-design failures); the schematic core reads 73.3 and 46.3 degrees at
-ss_cold on the same revision (loop with ``--schematic``).
+Margins in degrees from one ``signoff run`` of this revision's circuits
+(loop bench, amplifier core drawn and extracted, every other block as
+schematic). At ss_cold the operating points come from a 2 ms transient
+from the supplies (design failures). The kick bench decays at every point.
 
 .. list-table::
    :header-rows: 1
@@ -251,92 +273,90 @@ ss_cold on the same revision (loop with ``--schematic``).
      - Inner ff_hot
    * - 0 pF
      - 0
-     - 85.4
-     - 85.8
-     - 90.2
-     - 53.6
-     - 64.6
-     - 46.7
-   * - 0 pF
-     - 10 uA
-     - 87.5
-     - 88.5
-     - 91.3
-     - 66.9
-     - 71.3
-     - 49.6
-   * - 0 pF
-     - 100 uA
-     - 88.3
-     - 89.3
-     - 91.6
-     - 69.2
-     - 60.5
-     - 63.9
-   * - 0 pF
-     - 1 mA
-     - 88.4
-     - 89.0
-     - 91.7
-     - 63.8
-     - 45.2
-     - 64.3
-   * - 0 pF
-     - 5 mA
-     - 88.3
-     - 89.3
-     - 91.8
-     - 64.7
-     - 92.0
-     - 62.2
-   * - 100 pF
-     - 0
-     - 73.3
-     - 73.4
-     - 75.4
-     - 50.7
-     - 61.0
-     - 70.0
-   * - 100 pF
-     - 10 uA
      - 83.9
-     - 86.3
-     - 89.5
-     - 72.6
-     - 78.3
-     - 56.6
-   * - 100 pF
+     - 84.8
+     - 84.9
+     - 67.5
+     - 72.3
+     - 49.1
+   * - 0 pF
+     - 10 uA
+     - 87.0
+     - 88.0
+     - 87.1
+     - 71.6
+     - 65.6
+     - 49.0
+   * - 0 pF
      - 100 uA
      - 87.7
-     - 89.0
-     - 91.0
-     - 78.7
-     - 80.1
+     - 88.6
+     - 87.4
+     - 63.6
+     - 58.6
+     - 58.5
+   * - 0 pF
+     - 1 mA
+     - 87.9
+     - 88.4
+     - 87.6
+     - 73.7
+     - 60.3
+     - 73.0
+   * - 0 pF
+     - 5 mA
+     - 88.1
+     - 90.5
+     - 87.8
+     - 88.6
+     - 138.8
+     - 85.6
+   * - 100 pF
+     - 0
+     - 69.2
+     - 71.5
+     - 67.8
+     - 52.5
+     - 61.3
+     - 66.6
+   * - 100 pF
+     - 10 uA
+     - 84.2
+     - 86.5
+     - 85.6
      - 73.1
+     - 75.9
+     - 52.8
+   * - 100 pF
+     - 100 uA
+     - 87.3
+     - 88.4
+     - 87.0
+     - 76.6
+     - 80.8
+     - 69.0
    * - 100 pF
      - 1 mA
+     - 87.8
      - 88.3
-     - 88.9
-     - 91.6
-     - 78.7
-     - 78.3
-     - 76.3
+     - 87.5
+     - 84.7
+     - 84.6
+     - 81.9
    * - 100 pF
      - 5 mA
-     - 88.3
-     - 89.2
-     - 91.7
-     - 80.9
-     - 101.0
-     - 77.5
+     - 88.0
+     - 90.4
+     - 87.8
+     - 95.4
+     - 141.8
+     - 91.1
 
-The outer crossover lies between 20 and 42 kHz over the thirty points, and
-the inner crossover between 90 kHz (100 pF, no load) and 510 MHz (0 pF,
-5 mA). Every inner margin holds the 45 degree row. A margin of 45 degrees
-corresponds to a damping factor near 0.42, so four points fall short of
-the architecture's damping rule of 0.5, which asks about 52 degrees: ss_cold,
-1 mA, 0 pF (45.2), ff_hot, no load, 0 pF (46.7), ff_hot, 10 uA, 0 pF (49.6)
-and tt, no load, 100 pF (50.7). At these points the gate and mirror poles
-sit within a factor of three of the inner crossover, and the levers that
-were tried moved one point at the cost of another (see the design
-failures).
+Every inner margin holds the 45 degree row. A margin of 45 degrees
+corresponds to a damping factor near 0.42, and the architecture's damping
+rule of 0.5 asks about 52 degrees: two points fall short of it, both at
+ff_hot, 0 pF and light load (49.1 degrees at no load, 49.0 at 10 uA), and
+tt at no load and 100 pF holds it by 0.5 degrees. There the gate and mirror
+poles sit within a
+factor of three of the inner crossover, and the levers that were tried
+moved one point at the cost of another (see the design failures).

@@ -60,8 +60,8 @@ Results
 
 The run below was made with ``make crossings`` on the circuits of commit
 2a8001a (schematic, with the amplifier core not yet drawn and the bias
-without its vbp load), 947 CPU-seconds. It has not been repeated on the
-drawn core.
+without its vbp load), 947 CPU-seconds. Only two of its crossings have
+been repeated on the drawn core (below).
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,31 @@ drawn core.
 The comparator decisions, the output peak and the output at READY (1 mA)
 held at every crossing.
 
-The one miss is the trim step at ss with 0.9 V, -20 C and the passives at
+The one miss was the trim step at ss with 0.9 V, -20 C and the passives at
 their low corner: 0.7033 mV against the 0.7 mV row. The step follows the
 bias current times rhigh over UT, which is lowest there, and the loop of
-the unit current leaves the resistor 0.1 to 1.4 mV below VREF. It is listed
-in ``signoff/pending``. The nearest inner margins are 45.5 degrees at fs_hot
-and 45.9 degrees at ss_cold_rc_bcs.
+the unit current leaves the resistor 0.1 to 1.4 mV below VREF. The nearest
+inner margins are 45.5 degrees at fs_hot and 45.9 degrees at
+ss_cold_rc_bcs.
+
+Partial run on the drawn core
+-----------------------------
+
+The bias resistor was then made 5% shorter, which cuts the step by 5%
+(Design failures, "Trim step at ss with the passives at bcs"), and the
+driver gained its mirror shunt and enable ramp. On those circuits, with the
+amplifier core drawn and extracted, ``make crossings`` was started and
+stopped after its first crossing, because it ran for more than 25 minutes
+a crossing on a machine that was running the sign-off beside it. The run
+used the sources of the commit that adds this section; the blocks and the
+benches that it runs are unchanged since.
+
+- ss_cold_rc_typ, every bench of the table: outer margin 70.1 degrees,
+  inner 57.6 degrees, step 0.654 mV, span 9.99 mV, bias start 100%,
+  VOUT 598.2 mV, t_ready 195.0 us, offset over span within -0.23 to 0.31
+  (3 sigma of 10 samples); every row met.
+- ss_cold_rc_bcs, the trim bench alone (``signoff sim
+  benches/crossings.toml trim --corner ss_cold_rc_bcs``): step 0.670 mV,
+  span 10.25 mV, decisions right. The miss is closed.
+
+The other crossings have not been repeated on the drawn core.

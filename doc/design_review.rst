@@ -175,6 +175,10 @@ was examined. Figures are from the schematic unless they say extracted.
      - Blocks rows
      - The nulling switch was too weak at mid-rail and 0.9 V. It is twice
        as wide, and its PMOS sits in a well tied to cm.
+       On the extracted core the ss_cold operating points converge only by
+       a transient from the supplies, which the benches now set (design
+       failures); the worst inner margins are then 52.5, 58.6 and 49.0
+       degrees at tt, ss_cold and ff_hot (loop, extracted).
      - ``loop`` bench, row ``inner_phase_margin`` at every corner; planted
        fault ``miller_wrong_node`` (now in the drawn core) at every corner.
    * - C4
@@ -185,8 +189,11 @@ was examined. Figures are from the schematic unless they say extracted.
        loop whose input is a gate, so the VREF pin carries no current.
        Common-mode sinks take the array's current back out of the folding
        nodes. The step spreads 1.17 over the corners because the bias
-       current times rhigh does, and it stays above the 0.55 to 0.6 mV
-       target at tt and ss_cold.
+       current times rhigh does. With the bias resistor 5% shorter the
+       step is 0.604, 0.644 and 0.554 mV at tt, ss_cold and ff_hot (trim,
+       extracted): inside the 0.55 to 0.6 mV target at ff_hot, 3.6 uV over it
+       at tt and above it at ss_cold, and under the 0.7 mV row at the corner
+       crossings' ss with the passives at bcs.
      - ``trim`` bench, rows ``trim_step``, ``trim_span``,
        ``trim_decisions``; ``drift`` bench, stretch row.
    * - C5
@@ -195,25 +202,28 @@ was examined. Figures are from the schematic unless they say extracted.
      - Blocks a row
      - The pass device is 480 um by 0.15 um: the gate sits at 0.209 V with
        0.285 V across the device, and it leaks a third of the divider
-       current at ff_hot. The output at READY at ss_cold and 5 mA is still
-       slew-limited by the first stage and reads about 585 mV. It is listed
-       as pending with its attempts.
+       current at ff_hot. At ss_cold and 5 mA s1 must sit near 0.2 V, below
+       the first stage's range, which then slews the soft start at a
+       fraction of its branch current; the soft start is two clock periods
+       longer (70 us), and the output at READY reads 595.4 mV there
+       (power_up, extracted; attempts in the design failures).
      - ``power_up``, row ``output_at_ready``.
    * - C6
      - 8 samples used most of the accuracy budget at ff_hot.
      - Blocks a row
      - The error was broken down at each corner by the ``error_budget``
        bench (nominal devices, extracted core): the first stage's operating
-       point between calibration and regulation gives -0.1 to 1.3 mV at
-       1 mA, line and load -0.4 to +1.0 mV at tt, the reference filter 0.0
-       to 0.3 mV, and a trim step 2.9 to 3.3 mV at the output. At ss_cold
-       the points with no load do not converge on the extracted core, and
-       the schematic core read -1.5 to +0.3 mV there. At ff_hot with no load
-       the output reads 9 to 11 mV high, because s1 sits above the first
-       stage's range there. The divider gives 0.97 mV sigma (``divider``
-       bench) and pass leakage is a third of the divider current. The
-       breakdown and its attempts are in the design failures, and the
-       ff_hot row is listed as pending.
+       point between calibration and regulation gives -0.1 to 1.2 mV at
+       1 mA, the reference filter 0.0 to 0.35 mV, and a trim step 2.7 to
+       3.1 mV at the output. Line and load give -0.4 to +0.8 mV at tt and
+       -1.5 to +0.2 mV at ss_cold, where the operating points now converge
+       (design failures). At ff_hot with no load s1 sat above the first
+       stage's range and the output read 9 to 11 mV high; a shunt beside
+       the driver mirror's input moves s1 about 50 mV down there, and line
+       and load now give +0.1 to +4.1 mV at ff_hot. The divider gives
+       0.97 mV sigma (``divider`` bench) and pass leakage is a third of the
+       divider current. The breakdown and its attempts are in the design
+       failures; the accuracy row now holds at every corner (README).
      - ``error_budget`` and ``divider`` benches; ``accuracy`` bench.
    * - KEEP_LEVEL
      - The controller had a parameter that nothing set.

@@ -329,8 +329,25 @@ change by about 0.75 V between the precharge and the 5 mA state.
    rising at about 0.6 mV/us.
 
 A longer soft start would need two more clock periods, which leaves the
-start-up time at ss_cold with 5 us of margin. The row stays in the pending
-list.
+start-up time at ss_cold with 5 us of margin.
+
+4. The cause, found by printing the first stage's nodes through the soft
+   start (scratch copy of the power_up deck at ss_cold, 5 mA, schematic):
+   at 5 mA the driver's 20 um transconductor needs s1 at 0.196 V, below
+   the first stage's output range, where its folding cascodes carry 88 nA
+   (the architecture asks at least 0.3 uA a branch; at ss_cold the bias
+   gives the tail 0.53 uA and each sink 0.35 uA). The stage then slews the
+   Miller capacitor at about 0.18 uA. A transconductor of 30 or 40 um holds
+   s1 near 0.25 or 0.28 V there and gave 589.6 and 591.6 mV at READY, but
+   at ff_hot, 0 pF and no load the output then peaked at 716 to 767 mV when
+   drv_en rose (own row, at most 660 mV), and the inner margin at ff_hot,
+   0 pF and 10 uA fell to 36 degrees (power_up and loop at ff_hot and
+   scratch copies of their runs, extracted). The transconductor stays at
+   20 um, and the soft start is two clock periods longer, 70 us in all:
+   594.8 mV at READY, with a start-up of 195 us at ss_cold against the
+   specification's 200 us (scratch copy of the power_up run at ss_cold,
+   5 mA, extracted; the figures of the sign-off run are in the README).
+   The row is met, by 0.8 mV, and the start-up time by 5 us.
 
 Output error at ff_hot with no load
 -----------------------------------
@@ -354,7 +371,19 @@ on the no-load plateaus (accuracy at ff_hot, 8 samples, schematic).
 The s1 window at ss_cold and 5 mA (s1 near 0.2 V) and at ff_hot with no
 load (s1 near VIN) is wider than the first stage's output range. The lever
 left is voltage gain between s1 and the pull device, which compresses that
-window. The row stays in the pending list at ff_hot.
+window.
+
+4. A shunt beside the driver mirror's input: a diode of the same type,
+   four times the mirror device, in series with a 1 uA current source. At
+   light load the transconductor runs five times the mirror current, which
+   moves s1 down by n UT ln 5, and its signal is divided by five, so the
+   Miller loop keeps its gain; from about 10 uA of load the shunt is
+   capped. It compresses the s1 window only at its top, where the problem
+   was. The no-load error at 1.2 V fell from 10.5 to 4.0 mV (scratch copy
+   of the error_budget deck at ff_hot, schematic), and the row is met (the
+   accuracy figures of the sign-off run are in the README). Eight times
+   the mirror device gave 3.4 mV, but more capacitance at the mirror input
+   and less inner margin; at 0.25 um length the shunt moved s1 less.
 
 Trim DAC with a V/R unit
 ------------------------
@@ -427,13 +456,41 @@ transient operating points through the optran option (which left the
 result unchanged, so it may not have taken effect); removing the eight
 1e15 ohm resistors that the extraction puts on floating wire pieces. None
 converged. An ideal load sink also let the operating point settle with
-VOUT below ground, so loop and kick now load VOUT with a resistor. The
-loop rows at ss_cold are listed as pending until the operating point
-converges. With the resistive load the kick bench is met at ss_cold. The
-sign-off run of CI notes that line, load_step, loop, drift, kick and
-class_b each had an operating point that converged only by the transient
-fallback, so their ss_cold figures on the extracted core carry that
-caveat.
+VOUT below ground, so loop and kick now load VOUT with a resistor.
+
+The fix: ngspice's transient operating point runs for 10 us by default,
+and its length is set by the ``optran`` command in the control section,
+not by an ``.options`` line, which is why the earlier try had no effect.
+With a 10 ms transient the loop bench at ss_cold, 100 pF and no load
+settles VOUT at 601.8 mV (601.79 mV after 1 ms, 601.81 mV after 10 ms,
+scratch copy of that run's deck) and reads 72.7 and 61.2 degrees. Which
+form of it holds at every run took four sign-off runs:
+
+1. Gmin and source stepping first, then a 10 ms transient, in every bench
+   that starts from an operating point: two of the twenty loop and kick
+   runs at ss_cold stopped with the transient's time step too small, and
+   the drift bench at ss_cold, 35 operating points of about 45 s each, ran
+   past its 30 minute limit.
+2. The 2 ms transient alone, with Newton, gmin and source stepping
+   skipped: every run at ss_cold passed, and each operating point there
+   took about 5 s instead of 20 to 30 s, but thirteen runs at tt and ff_hot
+   stopped on a step too small, and the drift bench's ``reset`` returns
+   optran to its defaults.
+3. Newton first, then a transient with a 100 us supply ramp: a loop run at
+   ss_cold settled in a state with no unity crossing.
+4. Kept: at 0.9 V (the ss_cold corner) the 2 ms transient alone, at 1.0
+   and 1.2 V ngspice's defaults, under which Newton converges. The loop,
+   kick, class_b, line, load_step and error_budget benches pass at all
+   three corners.
+5. The drift bench set its code by ``alterparam`` and ``reset``, which
+   returns optran to its defaults, and with the 2 ms transient one of its
+   35 operating points at ss_cold stopped on a step too small. With
+   ngspice's defaults its ss_cold points came from the 10 us transient and
+   read 405 to 619 mV, a drift of 36%. It now sets the code on the trim
+   sources by ``alter``, finds it by a successive-approximation search (7
+   operating points instead of 32), loads the output with a resistor, and
+   at 0.9 V uses the transient with 1 us steps: 0.040% at ss_cold, all ten
+   operating points settled (drift at ss_cold, extracted).
 
 Accuracy bench time with the drawn core
 ---------------------------------------
@@ -476,3 +533,91 @@ on the layout of the moment, and mended in ``layout/ea_core.tcl``.
 9. LVS against the block files refused the estimated wire loads as ideal
    elements. The drawn blocks no longer carry them, as their extraction
    gives the drawn ones.
+
+Trim step at ss with the passives at bcs
+----------------------------------------
+
+The corner crossings (recorded on the schematic core, see Corner
+crossings) read a trim step of 0.7033 mV at ss, 0.9 V and -20 C with rhigh
+and cap_cmim at bcs, against the own row's 0.7 mV. The step goes as the
+bias resistor over the DAC's resistor, both rhigh, and with the temperature
+of the bias current; what is left of its spread over the corners comes
+from the bias current times rhigh (see Trim DAC with a V/R unit). The span
+at ff_hot (8.76 mV against at least 7.7 mV) leaves room to shrink the step
+by up to 12%. The bias resistor is now 5% shorter (228 um, its cascode taps
+with it): the step reads 0.604, 0.644 and 0.554 mV and the span 9.27, 9.82
+and 8.37 mV at tt, ss_cold and ff_hot (trim at each corner, extracted),
+which also brings tt and ff_hot inside the 0.55 to 0.6 mV target.
+
+CI time
+-------
+
+With the drawn core extracted CI took 2203 s, over the 30 minutes it aims
+at, and the offset, divider and excursion rows still ran at tt alone,
+while the issue asks for every corner. Three benches were made cheaper:
+
+1. kick: steps of at most 20 ns instead of 10 ns. Three tt runs took 30
+   instead of 56 to 61 s, and their ratios moved by under 10% (all near
+   1e-6 and 1e-5, against 0.5). 50 ns took 16 s with the same ratios, but
+   would no longer resolve ringing near 10 MHz.
+2. accuracy: steps of at most 250 ns instead of 100 ns. One ss_cold sample
+   read every plateau, the excursion and the held code alike (within
+   0.1 mV) in 250 s instead of 307 s of CPU.
+3. offset: the two codes are the two points of one DC sweep, so the second
+   starts from the first solution: 3.4 s instead of 5.5 s for one tt
+   sample, same figures. Closing the loop around the core with an ideal
+   amplifier instead of the driver and pass device took 15 s, and
+   transient operating points took 20 s.
+
+A coarser AC sweep in the loop bench (10 points a decade) saved nothing.
+
+Output kick when the driver is enabled
+--------------------------------------
+
+With the bias resistor 5% shorter, the output peak after enable at ff_hot,
+0 pF and no load read 659.4 mV against the own row's 660 mV (power_up at
+ff_hot, extracted; 602.0 mV with the previous bias, scratch copy of that
+run). The output jumped at the instant drv_en rose. While the driver is
+off, nothing sinks the transconductor's current, so the mirror input sat at
+VIN through the search, and when the enable switch closed the mirror output
+had the whole supply on its gate until that node discharged. How long that
+took depended on the transconductor's current in the last search cycle,
+which is why a 5% bias change moved the peak by 57 mV.
+
+1. A header switch in the transconductor's source and a clamp of the mirror
+   input, both off while the driver is on: 602.1 mV at ff_hot, but the
+   20 um header dropped 31 mV at ss_cold, 0.9 V and 5 mA, took s1 down to
+   0.153 V and the output error to -2.3 mV there (scratch copies of the
+   power_up and error_budget decks, schematic); 100 um still dropped 6 mV.
+2. The enable switch's gate charged by one bias unit into 0.15 pF, so that
+   it turns on over about a microsecond and limits the mirror's current
+   until the mirror input has come down: the output reaches 518 mV during
+   the enable and peaks at its settled 604.6 mV (scratch copy of the
+   power_up run at ff_hot, 0 pF, extracted). Nothing is added in the
+   signal path. Kept.
+
+Offset bench at ss_cold
+-----------------------
+
+With the offset row run at every corner, 24 of the 200 ss_cold samples gave
+wild figures (offset over span down to -73): on the extracted core both
+gmin and source stepping fail for them, and ngspice's 10 us transient
+fallback leaves VOUT near 0.41 V, out of regulation, while the other 176
+give 3 sigma -0.239 to 0.235 (sign-off run, offset at ss_cold). The same
+samples with two separate operating points, the bench's earlier form, land
+in the same state. Tried on scratch copies of the failing samples:
+
+1. A 2 ms transient alone, as in the loop bench: every one stopped on a
+   step too small at the reference node.
+2. The same with 1 us steps: the same.
+3. A 2 ms transient with a 100 us supply ramp: sample 89 settled (0.070),
+   sample 1 read as with gmin stepping (0.1616), but sample 36 lost the
+   second point of the sweep and samples 51 and 139 stopped on a step too
+   small.
+4. Gmin and source stepping first, then a 2 ms transient with 1 us steps:
+   sample 89 settled in 19.5 s; not tried on the whole set for lack of
+   time.
+
+The bench now rejects a sample whose output at code 0 or 31 lies more than
+100 mV from 600 mV, so an unsettled state gives no figure instead of a
+wrong one, and the row is listed in ``signoff/pending`` at ss_cold.

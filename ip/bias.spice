@@ -10,16 +10,19 @@ xp2 vbnc vbp VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xn1 vbn vbn VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 vbpc vbn ns VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.36p ad=1.2p ps=13.4u pd=12u
 * eight units against one, about 70 mV of gate-source difference in weak inversion
-xr1 ns VSS VSS rhigh w=1u l=240u
+xr1 ns VSS VSS rhigh w=1u l=228u
 * 0.2 uA at tt. The current is PTAT over the resistor, about 0.1 uA at ss_cold and 0.24 uA at ff_hot.
+* 5% shorter than the previous revision's 240 um, which cuts the trim step by 5% at every corner (it goes
+* as this resistor over the DAC's), so the step stays under 0.7 mV at ss with the passives at bcs.
 
 * tap the cascode gates
-xrc vbp vbpc VSS rhigh w=0.5u l=340u
+xrc vbp vbpc VSS rhigh w=0.5u l=323u
 * about 1 Mohm, so vbpc sits 0.2 V below vbp with a drop that follows the PTAT voltage of the core
-xrn vbnc vbn VSS rhigh w=0.5u l=330u
+xrn vbnc vbn VSS rhigh w=0.5u l=314u
 * about 1 Mohm, vbnc sits about 0.21 V above vbn and the folding nodes near 0.23 V at tt
 * A larger drop leaves the amplifier input pair less than 0.15 V at ff_hot, where the tap voltage is highest.
-* Both taps carry the core current, so the cascode gates cost no branch of their own.
+* Both taps carry the core current, so the cascode gates cost no branch of their own. Both are
+* 5% shorter with the core resistor, which keeps their drops.
 
 * compare the loop current with leakage
 xpok q vbp VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

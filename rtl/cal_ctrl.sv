@@ -14,7 +14,7 @@ module cal_ctrl (
 );
 
     localparam int SETTLE_CYCLES = 2;
-    localparam int SOFT_START_CYCLES = 5;
+    localparam int SOFT_START_CYCLES = 7;
 
     typedef enum logic [2:0] {
         RESET,

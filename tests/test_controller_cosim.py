@@ -37,7 +37,7 @@ RESET_RELEASE = 20e-6
 SETTLE_CYCLES = 2
 SEARCH_CYCLES = 5
 ENABLE_CYCLES = 1
-SOFT_START_CYCLES = 5
+SOFT_START_CYCLES = 7
 
 # The clock phase and the two-flop synchroniser bring the first controller
 # edge to the third rising edge after rst_n, at most 30 us after it.

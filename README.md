@@ -47,55 +47,55 @@ loads. Every figure below says which.
 | VREF | input | 120 mV reference, driven through 10 kohm |
 | CLK | input | 100 kHz calibration clock |
 | EN | input | High to run. Low resets the controller, turns the pass device off and lets the divider discharge VOUT. On supply ramps slower than 10 us, EN must stay low until VIN has reached 0.9 V, so that the search never runs with a starved amplifier. |
-| READY | output | High once calibration is done and the soft start has ended (about 155 us after reset is released). It also enables the transient path. |
+| READY | output | High once calibration is done and the soft start has ended (about 175 us after reset is released). It also enables the transient path. |
 
 The power-on reset releases about 5 us after VIN passes 0.74 V (tt) with the
 bias running and EN high. The controller then settles for two clock periods,
 decides one bit per period with the comparator auto-zeroed in the first half,
-enables the driver, and raises READY five periods later.
+enables the driver, and raises READY seven periods later, at the end of the soft start.
 
 ## Results
 
-Figures from `signoff sim signoff/meridian_trim.toml BENCH --corner CORNER` on
-this revision, with 100 pF unless stated. "Extracted" means that the drawn
-core was simulated from its extraction (capacitance only) inside the loop,
-with every other block as schematic. The rows that miss, and why, are in
-`signoff/pending`, which CI prints.
+Figures from one `signoff run signoff/meridian_trim.toml` of this
+revision's circuits (1675 s of rows on a machine that ran other simulations
+beside it), with 100 pF unless stated; the drift row is from `signoff sim
+signoff/meridian_trim.toml drift --corner CORNER`, since its bench changed
+after that run. "Extracted" means that the drawn core was simulated from its
+extraction (capacitance only) inside the loop, with every other block as
+schematic. The rows that miss, and why, are in `signoff/pending`, which CI
+prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Output after start-up (regulates) | 585 to 615 mV | 598.3 mV | 598.1 mV | 598.8 mV | power_up, extracted |
-| Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | 175.0 us | 165.0 us | power_up, extracted |
-| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.3 mV | 598.5 mV | 611.3 mV | power_up, extracted |
-| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 597.9 to 599.2 mV | 584.9 mV at 5 mA (missed) | 610.8 mV at no load (missed) | power_up, extracted |
-| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.3 mV | 598.1 mV | 598.8 mV | power_up_slow, extracted |
-| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 595.1 to 601.8 mV | 594.5 to 600.7 mV | 597.5 to 617.5 mV (missed) | accuracy, extracted |
-| Held code against the best forced code, 8 samples | at most 1 LSB (own row) | 0 to 1 | 0 to 1 | 0 to 1 | accuracy, extracted |
-| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 128.2 to 141.5 mV | 120.2 to 134.8 mV | 119.8 to 133.6 mV | accuracy, extracted |
-| Line regulation at 1 mA | at most 15 mV/V | 1.17 mV/V | 1.08 mV/V | 2.44 mV/V | line, extracted |
-| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 106.3 mV | 122.2 mV | 96.0 mV | load_step, extracted |
-| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 114.4 mV | 89.4 mV | 140.1 mV | load_step, extracted |
-| Loop phase margin, ten load points | at least 40 deg | 72.6 deg | 73.3 deg (schematic core); not converged on the extracted core | 70.4 deg | loop |
-| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 51.1 deg | 46.3 deg (schematic core); not converged on the extracted core | I70.4 deg | loop |
-| Ringing after a current kick, late against early | at most 0.5 (own row) | 1.1e-5 | 0.019 | 1.0e-6 | kick, extracted |
+| Output after start-up (regulates) | 585 to 615 mV | 598.4 mV | 598.2 mV | 601.4 mV | power_up, extracted |
+| Start-up time, later of READY and output within 1% | at most 200 us | 185.0 us | 195.0 us | 185.0 us | power_up, extracted |
+| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.1 mV | 598.7 mV | 604.6 mV | power_up, extracted |
+| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 598.0 to 599.0 mV | 595.4 to 598.6 mV | 600.5 to 604.2 mV | power_up, extracted |
+| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.4 mV | 598.2 mV | 598.9 mV | power_up_slow, extracted |
+| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 596.5 to 601.8 mV | 594.2 to 601.0 mV | 596.3 to 605.6 mV | accuracy, extracted |
+| Held code against the best forced code, 8 samples | at most 1 LSB (own row, tt) | 0 to 1 | | | accuracy, extracted |
+| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 116.2 to 126.2 mV | 108.7 to 137.8 mV | 97.0 to 114.8 mV | accuracy, extracted |
+| Line regulation at 1 mA | at most 15 mV/V | 1.13 mV/V | 1.05 mV/V | 2.76 mV/V | line, extracted |
+| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 104.6 mV | 121.4 mV | 88.6 mV | load_step, extracted |
+| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 105.9 mV | 86.4 mV | 125.1 mV | load_step, extracted |
+| Loop phase margin, ten load points | at least 40 deg | 69.2 deg | 71.5 deg | 67.8 deg | loop, extracted |
+| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 52.5 deg | 58.6 deg | 49.0 deg | loop, extracted |
+| Ringing after a current kick, late against early | at most 0.5 (own row) | 6.8e-6 | 3.7e-4 | 1.3e-6 | kick, extracted |
 | Bias current after 10 us and 1 ms ramps | at least 95% | 100% | 100% | 100% | bias_start, schematic |
-| Quiescent current, 1.0 V, no load | at most 16 uA (stretch 8 uA) | 4.55 uA | | | quiescent, extracted |
-| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.081% | 0.059% | 0.074% | drift, extracted |
-| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.633 mV | 0.676 mV | 0.581 mV | trim, extracted |
-| Trim span each side | at least 7.7 mV (own row) | 9.72 mV | 10.31 mV | 8.76 mV | trim, extracted |
+| Quiescent current, 1.0 V, no load | at most 16 uA (stretch 8 uA) | 4.76 uA | | | quiescent, extracted |
+| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.084% | 0.040% | 0.070% | drift, extracted |
+| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.604 mV | 0.643 mV | 0.554 mV | trim, extracted |
+| Trim span each side | at least 7.7 mV (own row) | 9.27 mV | 9.82 mV | 8.37 mV | trim, extracted |
 | Comparator decisions at a quarter step | all four right (own row) | right | right | right | trim, extracted |
-| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.25 to 0.24 | -0.23 to 0.22 | -0.29 to 0.28 | offset, extracted |
-| Divider ratio error at the output, 3 sigma of 200 samples | within +/-3 mV (own row) | -2.92 to 2.88 mV | -2.92 to 2.88 mV | -2.92 to 2.88 mV | divider, schematic |
-| Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.5 nA | class_b, extracted |
-| Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.5 uA | 104.2 uA | class_b, extracted |
-| Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.43 nA | class_b, extracted |
+| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.26 to 0.26 | -0.24 to 0.23 on 176 samples; 24 unsettled (pending) | -0.31 to 0.29 | offset, extracted |
+| Divider ratio error at the output, 3 sigma of 200 samples | within +/-3 mV (own row) | -2.92 to 2.88 mV | -2.93 to 2.88 mV | -2.93 to 2.88 mV | divider, schematic |
+| Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.4 nA | class_b, extracted |
+| Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.4 uA | 104.2 uA | class_b, extracted |
+| Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.46 nA | class_b, extracted |
 
-The offset sigma is 0.80 mV at tt, 0.78 mV at ss_cold and 0.84 mV at
-ff_hot (offset, 200 samples, extracted), and the divider's 0.97 mV at the
-output (divider, 200 samples, schematic). The `error_budget` bench breaks
-the output error down at each corner (doc/design_review.rst, C6). The drawn
-core alone, in `signoff/ea_core.toml`, has a trim step of 0.633, 0.677 and
-0.581 mV at the three corners (ea_trim, extracted).
+The `error_budget` bench breaks the output error down at each corner
+(Design review, C6). The drawn core alone, in `signoff/ea_core.toml`, is
+judged on its trim step (ea_trim, extracted).
 
 The power-up at tt with 1 mA and 100 pF, from `make power-up-plot`
 (extracted core):
@@ -103,11 +103,11 @@ The power-up at tt with 1 mA and 100 pF, from `make power-up-plot`
 ![Power-up at tt](doc/power_up_tt.png)
 
 The hand analysis of the compensation, the second stage and the transient
-path, and the loop figures at every load point, are in
-`doc/compensation.rst`. The corner crossings are in `doc/crossings.rst`,
-the design failures with their causes and fixes in `doc/failures.rst`, and
-the answers to both reviews of the plan and to the review of the first cut
-in `doc/design_review.rst`.
+path, and the loop figures at every load point, are in the note
+Compensation. The corner crossings are in Corner crossings, the design
+failures with their causes and fixes in Design failures, and the answers to
+both reviews of the plan and to the review of the first cut in Design
+review. The four notes are in `doc/`.
 
 ## Use
 
@@ -131,7 +131,7 @@ Run the tests (the measurement code and the controller in ngspice):
     make test
 
 Run each block's shortest bench at the corner crossings, outside CI (see
-`doc/crossings.rst`):
+Corner crossings):
 
     make crossings
 
@@ -195,34 +195,31 @@ that it is a deliberate test bug, check that the checks can fail:
 
 ## Simulation time
 
-CPU time of each bench at tt, from `/usr/bin/time signoff sim
-signoff/meridian_trim.toml BENCH --corner tt` on this revision (extracted
-core, one ngspice thread a run, user time of all its runs on this machine
-while other runs shared it). The extracted core makes a run about 2.3 times
-slower than the schematic of the first release, and operating points at
-ss_cold 4 to 10 times slower than at tt.
+Time of each bench in the sign-off run named under Results, from the start
+of each run's deck to its log's last write (extracted core, one ngspice
+thread a run). That run shared the machine's 8 cores with other
+simulations, so each figure is above the run's own CPU time. The drift
+bench ran 35 operating points in that run and runs 10 since. The
+error_budget bench is not in the sign-off, as no row reads it.
 
-| Bench | Runs at tt | CPU time at tt | Per run |
-|---|---|---|---|
-| power_up (260 us with calibration) | 5 | 235 s | 47 s |
-| power_up_slow (1.3 ms ramp and calibration) | 1 | 78 s | 78 s |
-| accuracy (640 us with calibration, then 7 operating points) | 8 samples | 967 s | 121 s |
-| line | 1 | 49 s | 49 s |
-| load_step | 1 | 55 s | 55 s |
-| loop (four AC sweeps) | 10 | 120 s | 12 s |
-| kick | 10 | 373 s | 37 s |
-| bias_start | 2 | 6 s | 3 s |
-| quiescent | 1 | 45 s | 45 s |
-| drift (35 operating points) | 1 | 103 s (368 s at ss_cold) | 103 s |
-| trim | 1 | 47 s | 47 s |
-| class_b (five 62 us transients) | 1 | 29 s | 29 s |
-| error_budget (10 operating points) | 1 | 18 s | 18 s |
-| offset (2 operating points) | 200 samples | 773 s (2747 s at ss_cold) | 3.9 s |
-| divider | 200 samples | 32 s | 0.2 s |
+| Bench | tt | ss_cold | ff_hot | All corners |
+|---|---|---|---|---|
+| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 1255 s | 8 runs, 2183 s | 8 runs, 936 s | 4373 s |
+| bias_start | 2 runs, 6 s | 2 runs, 6 s | 2 runs, 7 s | 18 s |
+| class_b (five 62 us transients) | 1 run, 24 s | 1 run, 35 s | 1 run, 24 s | 83 s |
+| divider | 200 runs, 33 s | 200 runs, 31 s | 200 runs, 31 s | 95 s |
+| drift (35 operating points in that run) | 1 run, 110 s | 1 run, 485 s | 1 run, 98 s | 692 s |
+| kick | 10 runs, 254 s | 10 runs, 279 s | 10 runs, 285 s | 819 s |
+| line | 1 run, 98 s | 1 run, 90 s | 1 run, 71 s | 259 s |
+| load_step | 1 run, 90 s | 1 run, 85 s | 1 run, 84 s | 259 s |
+| loop (four AC sweeps) | 10 runs, 162 s | 10 runs, 219 s | 10 runs, 138 s | 519 s |
+| offset (a two-point DC sweep) | 200 runs, 798 s | 200 runs, 3169 s | 200 runs, 659 s | 4626 s |
+| power_up (260 us with calibration) | 5 runs, 223 s | 5 runs, 244 s | 5 runs, 243 s | 710 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 run, 88 s | 1 run, 112 s | 1 run, 100 s | 301 s |
+| quiescent | 1 run, 50 s | - | - | 50 s |
+| trim | 1 run, 67 s | 1 run, 149 s | 1 run, 72 s | 288 s |
 
-CI (`.ci/run`) on a clean clone beside a copy of the shared folder, with an
-empty HOME, took 1938 s (32 minutes) on 8 cores: 72 s for
-`signoff/ea_core.toml` and 1842 s for `signoff/meridian_trim.toml` (1303 s
-for the rows, 538 s for the planted faults). That is over the 30 minutes
-that CI aims at. The 600 offset runs (2747 CPU-seconds at ss_cold alone)
-and the 24 accuracy runs take the most.
+The offset runs at ss_cold (16 s each) and the accuracy runs take the
+most. The previous revision's CI took 2203 s on 8 cores, over the 30
+minutes that CI aims at; this revision's CI time is in the notes of the
+issue that it answers.
