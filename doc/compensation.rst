@@ -256,8 +256,9 @@ Measured margins
 
 Margins in degrees from one ``signoff run`` of this revision's circuits
 (loop bench, amplifier core drawn and extracted, every other block as
-schematic). At ss_cold the operating points come from a 2 ms transient
-from the supplies (design failures). The kick bench decays at every point.
+schematic). At ss_cold the operating points came from a 2 ms transient
+from the supplies in that run, and from a 200 us one since (design
+failures). The kick bench decays at every point.
 
 .. list-table::
    :header-rows: 1

@@ -478,11 +478,16 @@ form of it holds at every run took four sign-off runs:
    optran to its defaults.
 3. Newton first, then a transient with a 100 us supply ramp: a loop run at
    ss_cold settled in a state with no unity crossing.
-4. Kept: at 0.9 V (the ss_cold corner) the 2 ms transient alone, at 1.0
-   and 1.2 V ngspice's defaults, under which Newton converges. The loop,
-   kick, class_b, line, load_step and error_budget benches pass at all
-   three corners.
-5. The drift bench set its code by ``alterparam`` and ``reset``, which
+4. At 0.9 V (the ss_cold corner) the 2 ms transient alone, at 1.0 and
+   1.2 V ngspice's defaults, under which Newton converges. The loop, kick,
+   class_b, line, load_step and error_budget benches passed at all three
+   corners (the sign-off run whose figures the README gives), but in CI the
+   planted Miller fault's loop runs at ss_cold rang for the whole 2 ms and
+   each ran for more than 17 minutes.
+5. Kept: the same with a 200 us transient, which lands within 3 uV of the
+   2 ms one (601.688 against 601.685 mV, loop at ss_cold, 100 pF, no load,
+   scratch copy; 100 us was 12 uV off).
+6. The drift bench set its code by ``alterparam`` and ``reset``, which
    returns optran to its defaults, and with the 2 ms transient one of its
    35 operating points at ss_cold stopped on a step too small. With
    ngspice's defaults its ss_cold points came from the 10 us transient and
