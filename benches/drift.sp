@@ -35,111 +35,112 @@ xpass VIN VOUT gate VIN pass_device
 xdiv VOUT fb 0 divider
 
 .control
-* At 0.9 V the operating point is found by a 2 ms transient from the supplies, with Newton, gmin
-* and source stepping skipped: on the extracted core at ss_cold all three fail, and ngspice's
-* default 10 us transient left VOUT unsettled. Steps of 1 us, because 10 us stopped on a step
-* too small at one of the code points. At 1.0 and 1.2 V Newton converges (Design failures,
-* "Operating points at ss_cold on the extracted core").
+* Every operating point is at 27 C, where Newton, gmin or source stepping converge at each corner.
+* At 0.9 V the fallback after them is a 2 ms transient from the supplies with 1 us steps, not
+* ngspice's 10 us one, which can leave the output unsettled on the extracted core (Design
+* failures, "Operating points at ss_cold on the extracted core", form 6).
 if vdd_c < 0.95
-  optran 0 0 0 1u 2m 0
+  optran 1 1 1 1u 2m 0
 end
 
 * trim at 27 C: a successive-approximation search for the code that brings the output nearest
-* 600 mV (the output rises with the code), then the nearer of that code and the next
+* 600 mV (the output rises with the code), then the nearer of that code and the next. One loop
+* applies every code: stage 0 is the search, 1 the code found, 2 the next code, and 3 sets the
+* code kept, with no operating point.
+set tcorner = $temp
 option temp=27
 let code = 0
 let bit = 16
-let trial = 0
+let stage = 0
+let best = 0
 let err = 1
-while bit >= 1
-  let trial = code + bit
-  let c0 = trial % 2
-  let c1 = floor(trial/2) % 2
-  let c2 = floor(trial/4) % 2
-  let c3 = floor(trial/8) % 2
-  let c4 = floor(trial/16) % 2
-  let x = c0*vdd_c
-  alter vt0 dc = $&x
-  let x = c1*vdd_c
-  alter vt1 dc = $&x
-  let x = c2*vdd_c
-  alter vt2 dc = $&x
-  let x = c3*vdd_c
-  alter vt3 dc = $&x
-  let x = c4*vdd_c
-  alter vt4 dc = $&x
-  op
-  if v(VOUT) <= 0.6
-    let code = trial
-  end
-  destroy all
-  let bit = floor(bit/2)
-end
-let best = code
-let best_err = 1
-let k = code
-while k <= code + 1
-  if k <= 31
-    let c0 = k % 2
-    let c1 = floor(k/2) % 2
-    let c2 = floor(k/4) % 2
-    let c3 = floor(k/8) % 2
-    let c4 = floor(k/16) % 2
-    let x = c0*vdd_c
-    alter vt0 dc = $&x
-    let x = c1*vdd_c
-    alter vt1 dc = $&x
-    let x = c2*vdd_c
-    alter vt2 dc = $&x
-    let x = c3*vdd_c
-    alter vt3 dc = $&x
-    let x = c4*vdd_c
-    alter vt4 dc = $&x
-    op
-    let err = abs(v(VOUT) - 0.6)
-    if k eq code
-      let best_err = err
+let k = 0
+let x = 0
+let vo = 0
+let done = 0
+while done eq 0
+  if stage eq 0
+    let k = code + bit
+  else
+    if stage eq 1
+      let k = code
     else
-      if err < best_err
-        let best = k
+      if stage eq 2
+        let k = code + 1
+      else
+        let k = best
       end
     end
-    destroy all
   end
-  let k = k + 1
+  let x = (k % 2)*vdd_c
+  alter vt0 dc = $&x
+  let x = (floor(k/2) % 2)*vdd_c
+  alter vt1 dc = $&x
+  let x = (floor(k/4) % 2)*vdd_c
+  alter vt2 dc = $&x
+  let x = (floor(k/8) % 2)*vdd_c
+  alter vt3 dc = $&x
+  let x = floor(k/16)*vdd_c
+  alter vt4 dc = $&x
+  if stage eq 3
+    let done = 1
+  else
+    op
+    let vo = v(VOUT)
+    destroy all
+    if stage eq 0
+      if vo <= 0.6
+        let code = k
+      end
+      let bit = floor(bit/2)
+      if bit < 1
+        let best = code
+        let stage = 1
+        if code eq 31
+          let stage = 3
+        end
+      end
+    else
+      if stage eq 1
+        let err = abs(vo - 0.6)
+        let stage = 2
+      else
+        if abs(vo - 0.6) < err
+          let best = k
+        end
+        let stage = 3
+      end
+    end
+  end
 end
 echo "drift_code = $&best"
 
-* hold that code over temperature
-let c0 = best % 2
-let c1 = floor(best/2) % 2
-let c2 = floor(best/4) % 2
-let c3 = floor(best/8) % 2
-let c4 = floor(best/16) % 2
-let x = c0*vdd_c
-alter vt0 dc = $&x
-let x = c1*vdd_c
-alter vt1 dc = $&x
-let x = c2*vdd_c
-alter vt2 dc = $&x
-let x = c3*vdd_c
-alter vt3 dc = $&x
-let x = c4*vdd_c
-alter vt4 dc = $&x
+* hold that code from 27 C up to 85 C and down to -20 C, as two DC sweeps of temperature in ten
+* steps each, every step starting from the last solution: an operating point found afresh at
+* -20 C is the one that fails on the extracted core. The drift is the spread of the output over
+* every temperature of both sweeps.
+option temp=$tcorner
 let vlo = 10
 let vhi = -10
-foreach t -20 27 85
-  option temp=$t
-  op
-  let vo = v(VOUT)
-  let vout_mv = 1e3*vo
-  echo "vout_at_temp_mv = $&vout_mv"
-  if vo < vlo
-    let vlo = vo
+foreach tend 85 -20
+  let step = ($tend - 27)/10
+  dc temp 27 $tend $&step
+  let t = "temp-sweep"
+  let last = length(t) - 1
+  if abs(t[last] - $tend) gt 0.01
+    echo "the temperature sweep stopped before $tend C"
+    quit 1
   end
-  if vo > vhi
-    let vhi = vo
+  let vs = v(VOUT)
+  if vecmin(vs) < vlo
+    let vlo = vecmin(vs)
   end
+  if vecmax(vs) > vhi
+    let vhi = vecmax(vs)
+  end
+  let x0 = 1e3*vs[0]
+  let x1 = 1e3*vs[last]
+  echo "output $&x0 mV at 27 C and $&x1 mV at $tend C"
   destroy all
 end
 let drift_pct = 100*(vhi - vlo)/0.6

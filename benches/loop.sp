@@ -35,13 +35,9 @@ is1 0 s1d dc 0 ac 0
 
 
 .control
-* At 0.9 V the operating point is found by a 200 us transient from the supplies, with Newton,
-* gmin and source stepping skipped: on the extracted core at ss_cold all three fail, and ngspice's
-* default 10 us transient leaves VOUT tens of mV short at no load and 100 pF, while 200 us lands
-* within 3 uV of 2 ms. Longer transients kept the planted Miller fault's unstable loop ringing
-* for many minutes a run. At 1.0 and 1.2 V Newton converges, and the transient from the supplies
-* stopped on a step too small at some load points (Design failures, "Operating points at ss_cold
-* on the extracted core").
+* At 0.9 V the operating point comes from a 200 us transient from the supplies, as Newton, gmin
+* and source stepping fail on the extracted core at ss_cold (Design failures, "Operating points
+* at ss_cold on the extracted core", form 5).
 if vdd_c < 0.95
   optran 0 0 0 10u 200u 0
 end

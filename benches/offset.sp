@@ -43,22 +43,58 @@ save v(xea.in_fb) v(xea.in_ref) v(VOUT)
 
 * Solve at code 00000, then at 11111 as the second point of a DC sweep, which starts from the
 * first solution. Two separate operating points took 1.7 times as long (tt, one sample).
-dc vtall 0 $&vdd_c $&vdd_c
-let dd = v(xea.in_fb) - v(xea.in_ref)
-let vo = v(VOUT)
-let last = length(dd) - 1
-if last lt 1
-  echo "the sweep stopped before code 11111"
-  quit 1
+* Below 20 C each code is reached instead by a DC sweep of temperature in eight steps from 60 C
+* down to the corner's, each step starting from the last solution: at -20 C on the extracted core gmin and
+* source stepping fail for some samples, and ngspice's transient fallback leaves the output
+* unsettled near 0.41 V, while at 60 C gmin stepping converges. On the samples tried the
+* continuation lands within 10 uV of the direct solution where that one converges (Design
+* failures, "Offset bench at ss_cold").
+if $temp < 20
+  let tc = $temp
+  let step = (tc - 60)/8
+  dc temp 60 $&tc $&step
+  let dd = v(xea.in_fb) - v(xea.in_ref)
+  let last = length(dd) - 1
+  let x = dd[last]
+  set d0 = $&x
+  let x = v(VOUT)[last]
+  set vout0 = $&x
+  let t = "temp-sweep"
+  if abs(t[last] - tc) gt 0.01
+    echo "the temperature sweep stopped before the corner's temperature"
+    quit 1
+  end
+  alter vtall dc = $&vdd_c
+  dc temp 60 $&tc $&step
+  let dd = v(xea.in_fb) - v(xea.in_ref)
+  let last = length(dd) - 1
+  let x = dd[last]
+  set d31 = $&x
+  let x = v(VOUT)[last]
+  set vout31 = $&x
+  let t = "temp-sweep"
+  if abs(t[last] - tc) gt 0.01
+    echo "the temperature sweep stopped before the corner's temperature"
+    quit 1
+  end
+else
+  dc vtall 0 $&vdd_c $&vdd_c
+  let dd = v(xea.in_fb) - v(xea.in_ref)
+  let vo = v(VOUT)
+  let last = length(dd) - 1
+  if last lt 1
+    echo "the sweep stopped before code 11111"
+    quit 1
+  end
+  let x = dd[0]
+  set d0 = $&x
+  let x = dd[last]
+  set d31 = $&x
+  let x = vo[0]
+  set vout0 = $&x
+  let x = vo[last]
+  set vout31 = $&x
 end
-let x = dd[0]
-set d0 = $&x
-let x = dd[last]
-set d31 = $&x
-let x = vo[0]
-set vout0 = $&x
-let x = vo[last]
-set vout31 = $&x
 echo "codes 0 and 31: fb - vref of $d0 and $d31 V, output $vout0 and $vout31 V"
 
 * reject a solution outside regulation: at ss_cold on the extracted core, where gmin and source

@@ -36,9 +36,13 @@ the test or run that covers it. A row whose test is listed in
        (inside the Miller loop), with voltage and current injection, and
        reports a phase that has risen from its low-frequency value as a
        negative margin. It also kicks the closed loop.
-     - Planted fault ``miller_wrong_node`` fails ``phase_margin`` and
-       ``inner_phase_margin``; ``tests/test_measure.py`` checks the margin
-       code on loops with known answers.
+     - Planted fault ``miller_wrong_node``: under it the loop bench reads
+       -101 and -256 degrees at tt (CI fault run on the commit before the
+       fault moved), and its sign-off judge is ``output_peak`` at every
+       corner, since at ss_cold the loop bench's operating point ends on
+       the oscillation (design failures, "Planted Miller fault at
+       ss_cold"); ``tests/test_measure.py`` checks the margin code on loops
+       with known answers.
    * - R3
      - The trim step and span contradicted each other.
      - Blocks ``vout_calibrated``
@@ -180,7 +184,8 @@ was examined. Figures are from the schematic unless they say extracted.
        failures); the worst inner margins are then 52.5, 58.6 and 49.0
        degrees at tt, ss_cold and ff_hot (loop, extracted).
      - ``loop`` bench, row ``inner_phase_margin`` at every corner; planted
-       fault ``miller_wrong_node`` (now in the drawn core) at every corner.
+       fault ``miller_wrong_node`` (now in the drawn core), judged by
+       ``output_peak`` at every corner.
    * - C4
      - The trim step followed absolute temperature and process (0.43 to
        0.84 mV).

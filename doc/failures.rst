@@ -496,6 +496,17 @@ form of it holds at every run took four sign-off runs:
    operating points instead of 32), loads the output with a resistor, and
    at 0.9 V uses the transient with 1 us steps: 0.040% at ss_cold, all ten
    operating points settled (drift at ss_cold, extracted).
+7. That drift run took 485 s at ss_cold, most of it in its -20 C point.
+   Now every operating point is at 27 C, with Newton, gmin and source
+   stepping first and the 2 ms transient only as the fallback, and the
+   held code is carried to 85 C and to -20 C by two DC sweeps of
+   temperature, each step starting from the last solution; the drift is
+   the spread over all 21 temperatures. At ss_cold: code 24 as before,
+   0.0396%, no transient fallback, 58 s; at tt 0.0839% in 20 s instead of
+   98 s (``signoff sim ... drift``, extracted). Decoding the code into the
+   five trim lines with behavioural sources (floor of one code voltage)
+   was tried first: Newton then failed even at tt and every point fell
+   back to the transient.
 
 Accuracy bench time with the drawn core
 ---------------------------------------
@@ -623,6 +634,65 @@ in the same state. Tried on scratch copies of the failing samples:
    sample 89 settled in 19.5 s; not tried on the whole set for lack of
    time.
 
-The bench now rejects a sample whose output at code 0 or 31 lies more than
-100 mV from 600 mV, so an unsettled state gives no figure instead of a
-wrong one, and the row is listed in ``signoff/pending`` at ss_cold.
+The bench then rejected a sample whose output at code 0 or 31 lay more than
+100 mV from 600 mV, so an unsettled state gave no figure instead of a
+wrong one, and the row was listed in ``signoff/pending`` at ss_cold.
+
+5. The fix, kept: below 20 C each code is reached by a DC sweep of
+   temperature in eight steps from 60 C down to the corner's, each step
+   starting from the last solution (at 60 C gmin stepping converges). On
+   scratch copies the five samples above all settled in regulation; sample
+   1 read 0.16157 against 0.16157 by gmin stepping, sample 89 read 0.0697
+   against 0.070 from form 3, and starting at 27, 40 or 60 C with 5 or 10
+   degree steps moved the two input differences by under 10 uV. A nested
+   sweep (temperature outer, code inner) restarted its operating point at
+   each step and left samples 36 and 51 near 0.41 V. All 200 samples
+   then gave a figure, 3 sigma -0.244 to 0.234, in 4.9 s of CPU a sample
+   instead of 16 s (``signoff sim ... offset --corner ss_cold``, extracted).
+   The rejection stays.
+
+Planted Miller fault at ss_cold
+-------------------------------
+
+In CI on the commit that shortened the transient operating point, the
+planted Miller fault (``miller_wrong_node``) was not caught: at ss_cold, 0
+pF and no load its loop runs ended with "loop gain never crosses unity",
+so 10 of the 30 runs of ``phase_margin`` and ``inner_phase_margin`` gave no
+value and signoff counted neither row as failed (at tt they read -101 and
+-256 degrees). The cause: with the capacitor on the folding node the loop
+oscillates, at ss_cold with VOUT between 0.30 and 0.90 V (a 300 us
+transient of that run's deck), and the transient that stands in for the
+operating point at 0.9 V ends somewhere on that oscillation, where the loop
+gain is 0.025 at every frequency. Newton would find the equilibrium, whose
+DC state does not depend on where the capacitor goes, but on the extracted
+core at -20 C it fails. Tried on a scratch copy of the good circuit's loop
+run (ss_cold, 0 pF, no load):
+
+1. Options: rshunt of 1e9 to 1e12 ohm, itl1 and itl2 of 1000, 100 gmin and
+   source steps, KLU, pivtol 1e-20, pivrel 1e-5, gmin 1e-10, abstol 1e-10.
+   None converged; rshunt 1e9 converged to VOUT at the supply.
+2. Nodesets on the top-level nodes and the bias lines: no convergence. A
+   nodeset on every node, from the settled transient solution, converges;
+   the ten inner nodes of the first stage (cascode stacks, mirror, tail)
+   are all needed, and the same values rounded to 10 mV fail.
+3. A transient with first-order steps and a loose truncation limit, to damp
+   the oscillation numerically: it stopped on a step too small or ended on
+   the oscillation.
+4. Bisection: the schematic core converges by Newton in 1.6 s; the
+   extracted core converges at ss and 27 C and fails at tt and -20 C, so
+   cold is what trips it. Dropping the extraction's dummies or merging
+   its series resistors did not help. The root cause is not found.
+
+Then tried on the fault itself (``signoff run ... --only faults``):
+
+5. Judged by ``kick_decay``, the closed-loop kick at every corner and load
+   point: the tt and ff_hot runs and three ss_cold runs read ratios of
+   0.56 to 1.0 against 0.5 (one ss_cold run, 0 pF and 100 uA, read 6e-5),
+   but six ss_cold runs stopped in their transient operating point on a
+   step too small, so the row again gave no value.
+
+The fault is now judged by ``output_peak``: the power-up bench starts from a
+dead supply, needs no operating point, and sees the output swing to the
+supply after the pass device is enabled (900 to 1196 mV against 660 mV at
+the three corners, 0 and 100 pF, same run). The loop and kick rows stay as
+they are for the good circuit.

@@ -189,7 +189,7 @@ that it is a deliberate test bug, check that the checks can fail:
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Miller switch wired to the folding node f1 in the drawn core | `tests/faults/miller_wrong_node.patch` (layout script, rebuilt by `make layout`) | `phase_margin` and `inner_phase_margin`, every corner |
+| Miller switch wired to the folding node f1 in the drawn core | `tests/faults/miller_wrong_node.patch` (layout script, rebuilt by `make layout`) | `output_peak`, every corner (the loop oscillates and the output swings to the supply) |
 | Search that never writes the trim register | `tests/faults/search_frozen.patch` (controller, rebuilt by `make cosim`) | `code_error` |
 | Feedback-input via moved onto the in_ref line, shorting the amplifier inputs | `tests/faults/ea_core_input_short.patch` (layout script) | LVS of `signoff/ea_core.toml` |
 
