@@ -507,6 +507,13 @@ form of it holds at every run took four sign-off runs:
    five trim lines with behavioural sources (floor of one code voltage)
    was tried first: Newton then failed even at tt and every point fell
    back to the transient.
+8. Not mended: the accuracy bench's forced sweep (operating points after
+   its transient) keeps ngspice's defaults, and at ss_cold some of its
+   points come from the 10 us transient unsettled: sample 1 read -0.444 V
+   at code 17 against -0.48 and 0.71 mV at codes 16 and 18 (accuracy at
+   ss_cold, an earlier sign-off run of the extracted core). Those figures
+   are not judged: ``code_error`` runs at tt alone, where Newton
+   converges.
 
 Accuracy bench time with the drawn core
 ---------------------------------------
@@ -570,7 +577,8 @@ CI time
 
 With the drawn core extracted CI took 2203 s, over the 30 minutes it aims
 at, and the offset, divider and excursion rows still ran at tt alone,
-while the issue asks for every corner. Three benches were made cheaper:
+while the specification asks for every corner. Three benches were made
+cheaper:
 
 1. kick: steps of at most 20 ns instead of 10 ns. Three tt runs took 30
    instead of 56 to 61 s, and their ratios moved by under 10% (all near
@@ -586,6 +594,14 @@ while the issue asks for every corner. Three benches were made cheaper:
    transient operating points took 20 s.
 
 A coarser AC sweep in the loop bench (10 points a decade) saved nothing.
+
+With every row at the three corners CI then took 3066 s and failed: the
+planted Miller fault's loop runs at ss_cold ran 2 to 3 minutes each, and
+their rows gave no value there ("Planted Miller fault at ss_cold"), while
+the offset runs at ss_cold took 16 s each. With the offset and drift
+benches reaching -20 C by temperature sweeps and the fault judged on the
+power-up bench, a CI run in a clean clone took 1290 s, 199 s of it the
+faults, and passed.
 
 Output kick when the driver is enabled
 --------------------------------------

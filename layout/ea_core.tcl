@@ -318,6 +318,17 @@ proc stdcell {cell x y} {
     getcell $cell child 0 0 parent ${px}um ${py}um
 }
 
+# join a switch's gate to a standard cell's pin at (xc, yc) over a metal-3 track at height track
+proc gate_to_cell {name xc yc track} {
+    lassign [end $name g] x yg
+    vwire m2 $x $yg $track
+    via 2 3 $x $track
+    via 1 2 $xc $yc
+    vwire m2 $xc $yc $track
+    via 2 3 $xc $track
+    hwire m3 $track $x $xc
+}
+
 # draw the Miller capacitor, its switch and the plate precharge
 proc draw_miller {x0 y0} {
     global origin miller_side miller_switch_w miller_switch_fingers precharge_w cal_column
@@ -597,21 +608,9 @@ proc draw_dac {} {
 
         # drive the f1 switch and the inverter from t, the f2 switch from the inverter
         stdcell sg13g2_inv_1 1.0 [expr {$y - 1.5}]
-        lassign [end p$b g] x yg
-        vwire m2 $x $yg [expr {$y + 2.2}]
-        via 2 3 $x [expr {$y + 2.2}]
-        via 1 2 1.47 [expr {$y + 0.185}]
-        vwire m2 1.47 [expr {$y + 0.185}] [expr {$y + 2.2}]
-        via 2 3 1.47 [expr {$y + 2.2}]
-        hwire m3 [expr {$y + 2.2}] $x 1.47
+        gate_to_cell p$b 1.47 [expr {$y + 0.185}] [expr {$y + 2.2}]
         pin t$b m3 -7.0 [expr {$y + 2.2}]
-        lassign [end n$b g] x yg
-        vwire m2 $x $yg [expr {$y + 2.8}]
-        via 2 3 $x [expr {$y + 2.8}]
-        via 1 2 1.97 [expr {$y + 0.5}]
-        vwire m2 1.97 [expr {$y + 0.5}] [expr {$y + 2.8}]
-        via 2 3 1.97 [expr {$y + 2.8}]
-        hwire m3 [expr {$y + 2.8}] $x 1.97
+        gate_to_cell n$b 1.97 [expr {$y + 0.5}] [expr {$y + 2.8}]
         hwire m1 [expr {$y - 1.5}] 2.44 14.5 0.3
         hwire m1 [expr {$y + 2.28}] 2.44 3.0 0.44
         via 1 2 3.0 [expr {$y + 2.28}]

@@ -56,11 +56,9 @@ enables the driver, and raises READY seven periods later, at the end of the soft
 
 ## Results
 
-Figures from one `signoff run signoff/meridian_trim.toml` of this
-revision's circuits (1675 s of rows on a machine that ran other simulations
-beside it), with 100 pF unless stated; the drift row is from `signoff sim
-signoff/meridian_trim.toml drift --corner CORNER`, since its bench changed
-after that run. "Extracted" means that the drawn core was simulated from its
+Figures from the `signoff run signoff/meridian_trim.toml` of a CI run
+(`.ci/run` in a clean clone with an empty HOME, 1007 s of rows on 8 cores),
+with 100 pF unless stated. "Extracted" means that the drawn core was simulated from its
 extraction (capacitance only) inside the loop, with every other block as
 schematic. The rows that miss, and why, are in `signoff/pending`, which CI
 prints.
@@ -83,11 +81,11 @@ prints.
 | Ringing after a current kick, late against early | at most 0.5 (own row) | 6.8e-6 | 3.7e-4 | 1.3e-6 | kick, extracted |
 | Bias current after 10 us and 1 ms ramps | at least 95% | 100% | 100% | 100% | bias_start, schematic |
 | Quiescent current, 1.0 V, no load | at most 16 uA (stretch 8 uA) | 4.76 uA | | | quiescent, extracted |
-| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.084% | 0.040% | 0.070% | drift, extracted |
+| Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.084% | 0.040% | 0.078% | drift, extracted |
 | Trim step at the amplifier input | at most 0.7 mV (own row) | 0.604 mV | 0.643 mV | 0.554 mV | trim, extracted |
 | Trim span each side | at least 7.7 mV (own row) | 9.27 mV | 9.82 mV | 8.37 mV | trim, extracted |
 | Comparator decisions at a quarter step | all four right (own row) | right | right | right | trim, extracted |
-| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.26 to 0.26 | -0.24 to 0.23 on 176 samples; 24 unsettled (pending) | -0.31 to 0.29 | offset, extracted |
+| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.26 to 0.26 | -0.24 to 0.23 | -0.31 to 0.29 | offset, extracted |
 | Divider ratio error at the output, 3 sigma of 200 samples | within +/-3 mV (own row) | -2.92 to 2.88 mV | -2.93 to 2.88 mV | -2.93 to 2.88 mV | divider, schematic |
 | Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.4 nA | class_b, extracted |
 | Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.4 uA | 104.2 uA | class_b, extracted |
@@ -195,31 +193,27 @@ that it is a deliberate test bug, check that the checks can fail:
 
 ## Simulation time
 
-Time of each bench in the sign-off run named under Results, from the start
-of each run's deck to its log's last write (extracted core, one ngspice
-thread a run). That run shared the machine's 8 cores with other
-simulations, so each figure is above the run's own CPU time. The drift
-bench ran 35 operating points in that run and runs 10 since. The
-error_budget bench is not in the sign-off, as no row reads it.
+Time of each bench in that CI run, from the start of each run's deck to its
+log's last write (extracted core, one ngspice thread a run, eight runs at a
+time). The error_budget bench is not in the sign-off, as no row reads it.
 
 | Bench | tt | ss_cold | ff_hot | All corners |
 |---|---|---|---|---|
-| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 1255 s | 8 runs, 2183 s | 8 runs, 936 s | 4373 s |
-| bias_start | 2 runs, 6 s | 2 runs, 6 s | 2 runs, 7 s | 18 s |
-| class_b (five 62 us transients) | 1 run, 24 s | 1 run, 35 s | 1 run, 24 s | 83 s |
-| divider | 200 runs, 33 s | 200 runs, 31 s | 200 runs, 31 s | 95 s |
-| drift (35 operating points in that run) | 1 run, 110 s | 1 run, 485 s | 1 run, 98 s | 692 s |
-| kick | 10 runs, 254 s | 10 runs, 279 s | 10 runs, 285 s | 819 s |
-| line | 1 run, 98 s | 1 run, 90 s | 1 run, 71 s | 259 s |
-| load_step | 1 run, 90 s | 1 run, 85 s | 1 run, 84 s | 259 s |
-| loop (four AC sweeps) | 10 runs, 162 s | 10 runs, 219 s | 10 runs, 138 s | 519 s |
-| offset (a two-point DC sweep) | 200 runs, 798 s | 200 runs, 3169 s | 200 runs, 659 s | 4626 s |
-| power_up (260 us with calibration) | 5 runs, 223 s | 5 runs, 244 s | 5 runs, 243 s | 710 s |
-| power_up_slow (1.3 ms ramp and calibration) | 1 run, 88 s | 1 run, 112 s | 1 run, 100 s | 301 s |
-| quiescent | 1 run, 50 s | - | - | 50 s |
-| trim | 1 run, 67 s | 1 run, 149 s | 1 run, 72 s | 288 s |
+| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 801 s | 8 runs, 1337 s | 8 runs, 761 s | 2900 s |
+| bias_start | 2 runs, 4 s | 2 runs, 4 s | 2 runs, 4 s | 12 s |
+| class_b (five 62 us transients) | 1 run, 24 s | 1 run, 31 s | 1 run, 23 s | 78 s |
+| divider | 200 runs, 35 s | 200 runs, 32 s | 200 runs, 33 s | 100 s |
+| drift (9 operating points, two temperature sweeps) | 1 run, 19 s | 1 run, 57 s | 1 run, 12 s | 88 s |
+| kick | 10 runs, 225 s | 10 runs, 253 s | 10 runs, 211 s | 689 s |
+| line | 1 run, 55 s | 1 run, 53 s | 1 run, 54 s | 162 s |
+| load_step | 1 run, 64 s | 1 run, 61 s | 1 run, 59 s | 184 s |
+| loop (four AC sweeps) | 10 runs, 105 s | 10 runs, 133 s | 10 runs, 89 s | 328 s |
+| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 601 s | 200 runs, 984 s | 200 runs, 508 s | 2092 s |
+| power_up (260 us with calibration) | 5 runs, 222 s | 5 runs, 225 s | 5 runs, 224 s | 671 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 run, 89 s | 1 run, 87 s | 1 run, 84 s | 259 s |
+| quiescent | 1 run, 45 s | - | - | 45 s |
+| trim | 1 run, 48 s | 1 run, 108 s | 1 run, 47 s | 204 s |
 
-The offset runs at ss_cold (16 s each) and the accuracy runs take the
-most. The previous revision's CI took 2203 s on 8 cores, over the 30
-minutes that CI aims at; this revision's CI time is in the notes of the
-issue that it answers.
+The whole CI run took 1290 s: the build and tests, 62 s for
+`signoff/ea_core.toml`, and 1207 s for `signoff/meridian_trim.toml`, of
+which 199 s were the planted faults.
