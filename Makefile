@@ -4,21 +4,30 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 COSIM_DIR := build/cosim
 COSIM_SOURCES := rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
+MODEL_DIR := build/model
+MODELS := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
 CONFIG := signoff/meridian_trim.toml
 
-.PHONY: all cosim test signoff power-up-plot layout crossings clean
+.PHONY: all cosim model test signoff power-up-plot layout crossings clean
 
-all: cosim
+all: cosim model
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
+
+# compile the Verilog-A model
+model: $(MODELS)
+
+$(MODEL_DIR)/%.osdi: model/%.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
 # run the project's own tests
 test: cosim
 	python3 -m pytest -q tests
 
 # run the sign-off, every check at every corner
-signoff: cosim
+signoff: cosim model layout
 	signoff run $(CONFIG)
 
 # run the power-up bench at typical and plot it
@@ -59,4 +68,4 @@ $(COSIM_DIR)/cal_ctrl_cosim.so: $(COSIM_SOURCES) $(VLNGGEN)
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
 clean:
-	rm -rf build/cosim
+	rm -rf build/cosim build/model

@@ -52,7 +52,8 @@ loads. Every figure below says which.
 The power-on reset releases about 5 us after VIN passes 0.74 V (tt) with the
 bias running and EN high. The controller then settles for two clock periods,
 decides one bit per period with the comparator auto-zeroed in the first half,
-enables the driver, and raises READY seven periods later, at the end of the soft start.
+enables the driver, and raises READY eight periods later (one enable period
+and seven of soft start).
 
 ## Results
 
