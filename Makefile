@@ -9,7 +9,7 @@ MODELS := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
 CONFIG := signoff/meridian_trim.toml
 
-.PHONY: all cosim model test signoff power-up-plot layout crossings clean
+.PHONY: all cosim model test signoff power-up-plot layout crossings yield clean
 
 all: cosim model
 
@@ -38,6 +38,11 @@ power-up-plot: cosim
 # run the shortest bench of each block at the corner crossings, outside CI
 crossings: cosim layout
 	python3 scripts/crossings.py benches/crossings.toml build/crossings
+
+# run the calibration yield record on the model, outside CI, from the offset and divider
+# samples of the last sign-off run
+yield: model
+	python3 scripts/yield.py build/signoff/meridian_trim/spec build/yield --samples 3334
 
 # draw the amplifier core, and gather its four blocks into the schematic that LVS reads
 # Magic leaves the rhigh implant layers out of its GDS, so a script adds them.

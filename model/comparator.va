@@ -8,7 +8,7 @@ module comparator_model(vin, vss, s1, az, cmp_en, cmp);
 
     // trip point as a share of the supply, and the conductance that holds s1 there
     parameter real trip = 0.5 from (0:1);
-    parameter real gzero = 1e-6 from (0:inf);
+    parameter real gzero = 100e-6 from (0:inf);
 
     // decision and logic sharpness, in V
     parameter real vdecide = 2e-3 from (0:inf);
