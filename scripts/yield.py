@@ -226,6 +226,7 @@ def main():
             print(f"yield: build/model/{name}.osdi is missing: run make model", file=sys.stderr)
             return 1
 
+    args.work = os.path.abspath(args.work)
     os.makedirs(args.work, exist_ok=True)
     jobs = [(corner, index, statistics, args.work) for corner in CORNERS for index in range(args.samples)]
     rows = []
