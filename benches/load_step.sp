@@ -26,8 +26,11 @@ xwready READY 0 cparasitic c=20f
 if vdd_c < 0.95
   optran 0 0 0 10u 200u 0
 end
+set wr_singlescale
+set wr_vecnames
 save v(VOUT)
 tran 20n 310u 0 50n
+wrdata load_step.dat v(VOUT)
 meas tran v_light avg v(VOUT) from=220u to=230u
 meas tran v_heavy avg v(VOUT) from=260u to=270u
 meas tran v_min min v(VOUT) from=230u to=270u

@@ -138,10 +138,11 @@ def run_sample(job):
     plateaus = [float(found[f"plateau_{k}_mv"]) for k in range(len(PLATEAUS))]
     row["vout_min_mv"] = min(plateaus)
     row["vout_max_mv"] = max(plateaus)
-    # output before trim: the same sample at mid code, from the model's own equation
+    # output before trim: the loop equation at the untrimmed offset, not simulated
     untrimmed = sample["offset"]
     row["untrimmed_error_mv"] = 1e3 * ((0.12 + untrimmed) / sample["ratio"] - 0.6)
     row["trimmed_error_mv"] = max(abs(v - 600) for v in plateaus)
+    row["trimmed_at_vdd_mv"] = plateaus[0] - 600
     row["passed"] = int(LIMITS_MV[0] <= row["vout_min_mv"] and row["vout_max_mv"] <= LIMITS_MV[1])
     for name in os.listdir(folder):
         os.remove(os.path.join(folder, name))
@@ -237,7 +238,7 @@ def main():
                 print(f"yield: {count} of {len(jobs)} samples", flush=True)
 
     fields = ["corner", "sample", "status", "offset_mv", "ratio", "code", "untrimmed_error_mv",
-              "trimmed_error_mv", "vout_min_mv", "vout_max_mv", "passed"]
+              "trimmed_error_mv", "trimmed_at_vdd_mv", "vout_min_mv", "vout_max_mv", "passed"]
     rows.sort(key=lambda r: (r["corner"], r["sample"]))
     with open(os.path.join(args.work, "yield.csv"), "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
