@@ -9,7 +9,7 @@ MODELS := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
 CONFIG := signoff/meridian_trim.toml
 
-.PHONY: all cosim model test signoff power-up-plot layout crossings yield clean
+.PHONY: all cosim model test signoff power-up-plot plots layout crossings yield clean
 
 all: cosim model
 
@@ -34,6 +34,16 @@ signoff: cosim model layout
 power-up-plot: cosim
 	signoff sim $(CONFIG) power_up --corner tt
 	python3 scripts/plot_power_up.py build doc/power_up_tt.png
+
+# run the load step, loop and trim transfer benches on the extracted core and plot them for
+# the datasheet
+plots: cosim layout
+	signoff sim $(CONFIG) load_step --corner tt
+	python3 doc/plot_load_step.py build doc/load_step_tt.png
+	signoff sim $(CONFIG) loop --corner ff_hot
+	python3 doc/plot_loop_gain.py build doc/loop_gain_ff_hot.png
+	signoff sim $(CONFIG) trim_transfer --corner tt
+	python3 doc/plot_trim_transfer.py build doc/trim_transfer_tt.png
 
 # run the shortest bench of each block at the corner crossings, outside CI
 crossings: cosim layout

@@ -1,0 +1,260 @@
+meridian-trim datasheet
+=======================
+
+meridian-trim is a capacitorless low-dropout regulator for the analog island
+of an implantable stimulator on IHP SG13G2. It gives you 0.6 V at 0 to 5 mA
+from a 0.9 to 1.2 V rail and is stable with 0 to 100 pF on its output, so
+you need no external capacitor. At power-up it trims the offset of its own
+error amplifier with a five-bit successive-approximation search, with the
+amplifier open as its own comparator, and only then turns the pass device
+on. The amplifier core is drawn and every figure below was simulated with
+that core extracted, unless the table says otherwise.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - supply
+     - 0.9 to 1.2 V
+   * - VSS
+     - supply
+     - ground
+   * - VOUT
+     - output
+     - 0.6 V, 0 to 5 mA, 0 to 100 pF
+   * - VREF
+     - input
+     - 120 mV reference, from a source of up to 10 kohm
+   * - CLK
+     - input
+     - 100 kHz calibration clock, rail to rail
+   * - EN
+     - input
+     - High to run. Low resets the controller, turns the pass device off
+       and lets the divider discharge VOUT.
+   * - READY
+     - output
+     - High once the trim is held and the soft start has ended
+
+Operation
+---------
+
+When VIN rises with EN high, the bias starts and the power-on reset releases
+about 5 us after VIN passes 0.74 V (tt). The controller then runs this
+sequence on CLK:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock periods
+     - What happens
+   * - Reset
+     - 2
+     - Reset release is synchronised. The amplifier's inputs are both on
+       VREF, the pass device is off and the code is 10000.
+   * - Settle
+     - 2
+     - The first stage settles with both inputs at VREF.
+   * - Search
+     - 5
+     - One bit a period, from the top bit down. The comparator is zeroed in
+       the first half of each period and decides at its end whether the
+       code is too high.
+   * - Enable
+     - 1
+     - The pass device is enabled half a period before the driver, the
+       Miller capacitor is switched onto the first stage and the code is
+       held.
+   * - Soft start
+     - 7
+     - VOUT ramps to 0.6 V without overshoot.
+   * - Ready
+     -
+     - READY rises, about 175 us after reset is released, and enables the
+       transient path that catches fast load steps.
+
+The code is held until EN falls or VIN drops below the reset threshold.
+Every start runs a new search.
+
+.. image:: power_up_tt.png
+   :alt: Power-up at tt, 1 mA, 100 pF
+
+Electrical characteristics
+--------------------------
+
+The figures come from the sign-off run of the CI run named in the README
+(Results): tt is 1.0 V and 27 C, ss_cold 0.9 V and -20 C, ff_hot 1.2 V and
+85 C, each with the passives' worst corner. "Extracted" means the drawn
+core from its extraction (capacitance only) and every other block as
+schematic; "model" means the Verilog-A model fitted at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Output after calibration
+     - 0.9 to 1.2 V, 0 to 5 mA, 8 mismatch samples
+     - 585 to 615 mV
+     - 596.5 to 601.8 mV
+     - 594.2 to 601.0 mV
+     - 596.3 to 605.6 mV
+     - accuracy, extracted
+   * - Start-up time
+     - 10 us supply ramp to output within 1%
+     - at most 200 us
+     - 185 us
+     - 195 us
+     - 185 us
+     - power_up, extracted
+   * - Output peak after enable
+     - 0 and 100 pF, no load
+     - at most 660 mV
+     - 599.1 mV
+     - 598.7 mV
+     - 604.6 mV
+     - power_up, extracted
+   * - Line regulation
+     - 1 mA
+     - at most 15 mV/V
+     - 1.13 mV/V
+     - 1.05 mV/V
+     - 2.76 mV/V
+     - line, extracted
+   * - Undershoot
+     - 0.1 to 5 mA in 2 us, 100 pF
+     - at most 150 mV
+     - 104.6 mV
+     - 121.4 mV
+     - 88.6 mV
+     - load_step, extracted
+   * - Overshoot
+     - 5 to 0.1 mA in 2 us, 100 pF
+     - at most 150 mV
+     - 105.9 mV
+     - 86.4 mV
+     - 125.1 mV
+     - load_step, extracted
+   * - Loop phase margin
+     - 0 to 5 mA, 0 and 100 pF
+     - at least 40 deg
+     - 69.2 deg
+     - 71.5 deg
+     - 67.8 deg
+     - loop, extracted
+   * - Inner (Miller) loop margin
+     - 0 to 5 mA, 0 and 100 pF
+     - at least 45 deg
+     - 52.5 deg
+     - 58.6 deg
+     - 49.0 deg
+     - loop, extracted
+   * - Quiescent current, analog
+     - 1.0 V, no load
+     - at most 16 uA
+     - 4.76 uA
+     -
+     -
+     - quiescent, extracted
+   * - Controller supply current
+     - 100 kHz, 1.2 V, typical Liberty
+     -
+     - 0.28 uA
+     -
+     -
+     - controller_flow power report
+   * - Output drift
+     - -20 to 85 C, code held
+     - at most 0.5%
+     - 0.084%
+     - 0.040%
+     - 0.078%
+     - drift, extracted
+   * - Trim step at the amplifier input
+     -
+     - at most 0.7 mV
+     - 0.604 mV
+     - 0.643 mV
+     - 0.554 mV
+     - trim, extracted
+   * - Trim span, each side
+     -
+     - at least 7.7 mV
+     - 9.27 mV
+     - 9.82 mV
+     - 8.37 mV
+     - trim, extracted
+   * - Untrimmed offset over trim span
+     - 3 sigma, 200 samples
+     - within +/-0.75
+     - -0.26 to 0.26
+     - -0.24 to 0.23
+     - -0.31 to 0.29
+     - offset, extracted
+   * - Model against transistors
+     - calibrated output, 1 mA, mismatch sample 11
+     - at most 5 mV
+     - 1.37 mV
+     - 1.99 mV
+     - 0.29 mV
+     - model_match, model and extracted
+
+The quiescent current is that of the analog blocks, since the controller
+runs in simulation as compiled RTL and draws nothing there. Add the
+controller's 0.28 uA, which the flow's power report gives at the typical
+Liberty corner (1.2 V) with its default switching activity; at 1.0 V it is
+lower. The controller's timing below the slow Liberty corner's 1.08 V rests
+on the 10 us clock period: the flow leaves about 3 us of setup slack at the
+slow corner.
+
+.. image:: load_step_tt.png
+   :alt: Load step at tt
+
+.. image:: loop_gain_ff_hot.png
+   :alt: Loop gain at the worst load point
+
+Trim
+----
+
+The trim DAC steers a current of VREF over an rhigh resistor into one side
+of the folding node, so its step follows VREF and not the temperature. The
+code moves the output monotonically, and the search holds the code nearest
+to zero input difference.
+
+.. image:: trim_transfer_tt.png
+   :alt: Output against trim code at tt
+
+Offset and output error before and after trim
+---------------------------------------------
+
+YIELD_PARAGRAPH
+
+.. image:: offset_trim.png
+   :alt: Output error before and after trim
+
+Integration notes
+-----------------
+
+- Hold EN low on supply ramps slower than 10 us until VIN has reached
+  0.9 V. The search then never runs with a starved amplifier (the slow-ramp
+  case is 598.2 to 598.9 mV at the three corners, power_up_slow, extracted).
+- Drive VREF from a source of 10 kohm or less. The pin draws no DC
+  current, and the reference is filtered inside the core.
+- CLK must run at 100 kHz during the search. After READY the clock may
+  stop, and the code is held.
+- Place no capacitor on VOUT beyond 100 pF. The loop is compensated inside
+  and needs none.
+- READY rises once, after the soft start. A falling EN starts the whole
+  sequence again.

@@ -7,12 +7,16 @@ it trims its own error-amplifier offset with a five-bit successive-approximation
 search, in which the open-loop amplifier serves as its own comparator, and
 only then turns the pass device on.
 
-This is the second release. Every block is transistors on the kit's sg13_lv
-devices, rhigh and cap_cmim, and the amplifier core (ea_core: first stage,
-trim DAC, input switches and Miller capacitor) is drawn in Magic from the
-kit's device generators and simulated extracted inside the closed loop.
-The rest is simulated as schematic with junction areas and estimated wire
-loads. Every figure below says which.
+Every block is transistors on the kit's sg13_lv devices, rhigh and
+cap_cmim, and the amplifier core (ea_core: first stage, trim DAC, input
+switches and Miller capacitor) is drawn in Magic from the kit's device
+generators and simulated extracted inside the closed loop. The rest is
+simulated as schematic with junction areas and estimated wire loads. A
+Verilog-A model of the regulator, fitted to the blocks at each corner,
+carries the long calibration-yield record, and the controller is placed and
+routed on sg13g2_stdcell. Every figure below says whether it comes from the
+model, the schematic or the extracted core. The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -81,7 +85,7 @@ prints.
 | Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 52.5 deg | 58.6 deg | 49.0 deg | loop, extracted |
 | Ringing after a current kick, late against early | at most 0.5 (own row) | 6.8e-6 | 3.7e-4 | 1.3e-6 | kick, extracted |
 | Bias current after 10 us and 1 ms ramps | at least 95% | 100% | 100% | 100% | bias_start, schematic |
-| Quiescent current, 1.0 V, no load | at most 16 uA (stretch 8 uA) | 4.76 uA | | | quiescent, extracted |
+| Quiescent current, 1.0 V, no load, analog blocks | at most 16 uA (stretch 8 uA) | 4.76 uA, and 0.28 uA for the controller | | | quiescent, extracted; controller from the flow's power report (100 kHz, 1.2 V typical Liberty) |
 | Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.084% | 0.040% | 0.078% | drift, extracted |
 | Trim step at the amplifier input | at most 0.7 mV (own row) | 0.604 mV | 0.643 mV | 0.554 mV | trim, extracted |
 | Trim span each side | at least 7.7 mV (own row) | 9.27 mV | 9.82 mV | 8.37 mV | trim, extracted |
@@ -91,6 +95,11 @@ prints.
 | Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.4 nA | class_b, extracted |
 | Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.4 uA | 104.2 uA | class_b, extracted |
 | Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.46 nA | class_b, extracted |
+| Model against transistors, calibrated output, 1 mA, mismatch sample 11 | at most 5 mV | 1.37 mV | 1.99 mV | 0.29 mV | model_match, model and extracted |
+| Calibrated output of the model, same sample | 585 to 615 mV (own row) | 600.0 mV | 600.3 mV | 599.0 mV | model_match, model |
+| Controller testbench, failed checks and unknown outputs after reset | 0 and 0 | 0 and 0 | | | controller_tb, RTL in Icarus |
+| Controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2998.9 and 0.125 ns | | | controller_flow, routed |
+| Controller routing and antenna violations | 0 | 0 | | | controller_flow, routed |
 
 The `error_budget` bench breaks the output error down at each corner
 (Design review, C6). The drawn core alone, in `signoff/ea_core.toml`, is
@@ -129,10 +138,34 @@ Run the tests (the measurement code and the controller in ngspice):
 
     make test
 
-Run each block's shortest bench at the corner crossings, outside CI (see
-Corner crossings):
+Run each block's shortest bench at the corner crossings, outside CI. It
+records in `build/crossings` the figures that Corner crossings in `doc/`
+gives, failures too:
 
     make crossings
+
+Compile the Verilog-A model (`model/`, one module a block) with OpenVAF
+into `build/model`:
+
+    make model
+
+Run the calibration-yield record on the model, outside CI: 3,334 samples at
+each corner, drawn from the offset, trim span and divider spread of the
+last `signoff run`, each calibrated by the RTL controller and then held over
+0.9 to 1.2 V and 0 to 5 mA. It writes `build/yield/yield.csv`, and Yield
+record in `doc/` gives the result:
+
+    make yield
+
+Place and route the controller with OpenROAD-flow-scripts, as the
+controller_flow bench does:
+
+    bash flow/run.sh
+
+Write the datasheet's plots (load step, loop gain, trim transfer) from
+fresh runs:
+
+    make plots
 
 ## Layout
 
@@ -183,7 +216,7 @@ the amplifier core (`make layout`), runs `make test`, then `signoff run` on
 each configuration (`signoff/meridian_trim.toml` and `signoff/ea_core.toml`),
 and prints the pending list.
 
-Three planted faults, each a patch applied to a copy whose first lines say
+Six planted faults, each a patch applied to a copy whose first lines say
 that it is a deliberate test bug, check that the checks can fail:
 
 | Fault | Patch | Must fail |
@@ -191,6 +224,8 @@ that it is a deliberate test bug, check that the checks can fail:
 | Miller switch wired to the folding node f1 in the drawn core | `tests/faults/miller_wrong_node.patch` (layout script, rebuilt by `make layout`) | `output_peak`, every corner (the loop oscillates and the output swings to the supply) |
 | Search that never writes the trim register | `tests/faults/search_frozen.patch` (controller, rebuilt by `make cosim`) | `code_error` |
 | Feedback-input via moved onto the in_ref line, shorting the amplifier inputs | `tests/faults/ea_core_input_short.patch` (layout script) | LVS of `signoff/ea_core.toml` |
+| Lower divider unit drawn 20% long | `tests/faults/divider_unit_long.patch` (divider netlist) | `model_output`, every corner: the model takes the divider ratio from the divider's simulation, so its output moves to about 520 mV |
+| READY raised one clock period early | `tests/faults/ready_early.patch` (controller) | `controller_bench` |
 
 ## Simulation time
 
