@@ -712,3 +712,21 @@ dead supply, needs no operating point, and sees the output swing to the
 supply after the pass device is enabled (900 to 1196 mV against 660 mV at
 the three corners, 0 and 100 pF, same run). The loop and kick rows stay as
 they are for the good circuit.
+
+Model calibration one code above the transistors
+------------------------------------------------
+
+On mismatch sample 11 the model holds code 16 at every corner where the
+transistors hold 15, so its output reads 0.3 to 2.0 mV higher
+(``signoff sim ... model_match``, model and extracted core). The model
+decides each bit on the input difference that the core shows in
+regulation at 1 mA, fitted from six operating points, and that difference
+changes sign between codes 15 and 16 on this sample (-0.79 and -0.19 mV at
+tt). The transistor search decides in calibration, with both inputs on
+VREF, s1 zeroed at the comparator's trip point and the Miller switch open,
+where the difference sits a few tenths of a millivolt higher. The model's
+first cut also held s1 at the trip point through a 1 uS conductance, a
+10 us time constant against the 5 us zeroing phase, so a decision still
+carried the last one; 100 uS fixed that. The remaining one-code step is
+inside the 5 mV row, and is not modelled: a term for the calibration-mode
+shift would need a transient of the core in calibration at each corner.
