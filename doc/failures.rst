@@ -726,7 +726,7 @@ tt). The transistor search decides in calibration, with both inputs on
 VREF, s1 zeroed at the comparator's trip point and the Miller switch open,
 where the difference sits a few tenths of a millivolt higher. The model's
 first cut also held s1 at the trip point through a 1 uS conductance, a
-10 us time constant against the 5 us zeroing phase, so a decision still
-carried the last one; 100 uS fixed that. The remaining one-code step is
+10 us time constant against the 5 us zeroing phase, and one yield sample
+(ss_cold, sample 1, 1.3 mV offset) held code 7; with 100 uS it holds 13. The remaining one-code step is
 inside the 5 mV row, and is not modelled: a term for the calibration-mode
 shift would need a transient of the core in calibration at each corner.
