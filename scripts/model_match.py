@@ -143,8 +143,9 @@ def characterise_core(env):
     lines += [".endc", ".end", ""]
     output = run(env["DIR"], "core", "\n".join(lines))
     found = figures(output, [f"difference_{code}" for code in CODES] + [f"vout_{code}" for code in CODES])
+    # an unsettled operating point leaves the inputs far apart
     for code in CODES:
-        if abs(found[f"vout_{code}"] - 0.6) > 0.1:
+        if abs(found[f"difference_{code}"]) > 0.05:
             raise MatchError(f"the core is out of regulation at code {code}")
     offset0 = found["difference_0"]
     weights = [found[f"difference_{1 << bit}"] - offset0 for bit in range(5)]
