@@ -62,8 +62,8 @@ and seven of soft start).
 ## Results
 
 Figures from the `signoff run signoff/meridian_trim.toml` of a CI run
-(`.ci/run` in a clean clone with an empty HOME, 1007 s of rows on 8 cores),
-with 100 pF unless stated. "Extracted" means that the drawn core was simulated from its
+(`.ci/run` in a clean clone with an empty HOME, 980 s of rows on 8 cores,
+which ended SIGNOFF PASS), with 100 pF unless stated. "Extracted" means that the drawn core was simulated from its
 extraction (capacitance only) inside the loop, with every other block as
 schematic. The rows that miss, and why, are in `signoff/pending`, which CI
 prints.
@@ -231,25 +231,29 @@ that it is a deliberate test bug, check that the checks can fail:
 
 Time of each bench in that CI run, from the start of each run's deck to its
 log's last write (extracted core, one ngspice thread a run, eight runs at a
-time). The error_budget bench is not in the sign-off, as no row reads it.
+time). The error_budget and trim_transfer benches are not in the sign-off run, as no row reads them.
 
 | Bench | tt | ss_cold | ff_hot | All corners |
 |---|---|---|---|---|
-| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 801 s | 8 runs, 1337 s | 8 runs, 761 s | 2900 s |
+| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 725 s | 8 runs, 1201 s | 8 runs, 626 s | 2552 s |
 | bias_start | 2 runs, 4 s | 2 runs, 4 s | 2 runs, 4 s | 12 s |
-| class_b (five 62 us transients) | 1 run, 24 s | 1 run, 31 s | 1 run, 23 s | 78 s |
-| divider | 200 runs, 35 s | 200 runs, 32 s | 200 runs, 33 s | 100 s |
-| drift (9 operating points, two temperature sweeps) | 1 run, 19 s | 1 run, 57 s | 1 run, 12 s | 88 s |
-| kick | 10 runs, 225 s | 10 runs, 253 s | 10 runs, 211 s | 689 s |
-| line | 1 run, 55 s | 1 run, 53 s | 1 run, 54 s | 162 s |
-| load_step | 1 run, 64 s | 1 run, 61 s | 1 run, 59 s | 184 s |
-| loop (four AC sweeps) | 10 runs, 105 s | 10 runs, 133 s | 10 runs, 89 s | 328 s |
-| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 601 s | 200 runs, 984 s | 200 runs, 508 s | 2092 s |
-| power_up (260 us with calibration) | 5 runs, 222 s | 5 runs, 225 s | 5 runs, 224 s | 671 s |
-| power_up_slow (1.3 ms ramp and calibration) | 1 run, 89 s | 1 run, 87 s | 1 run, 84 s | 259 s |
-| quiescent | 1 run, 45 s | - | - | 45 s |
-| trim | 1 run, 48 s | 1 run, 108 s | 1 run, 47 s | 204 s |
+| class_b (five 62 us transients) | 1 run, 24 s | 1 run, 30 s | 1 run, 23 s | 77 s |
+| controller_flow (OpenROAD, two threads) | 1 run, 69 s | - | - | 69 s |
+| controller_tb (Icarus) | 1 run, 1 s | - | - | 1 s |
+| divider | 200 runs, 35 s | 200 runs, 35 s | 200 runs, 35 s | 106 s |
+| drift (9 operating points, two temperature sweeps) | 1 run, 18 s | 1 run, 56 s | 1 run, 15 s | 89 s |
+| kick | 10 runs, 215 s | 10 runs, 223 s | 10 runs, 211 s | 650 s |
+| line | 1 run, 48 s | 1 run, 51 s | 1 run, 49 s | 148 s |
+| load_step | 1 run, 58 s | 1 run, 59 s | 1 run, 55 s | 172 s |
+| loop (four AC sweeps) | 10 runs, 102 s | 10 runs, 135 s | 10 runs, 91 s | 327 s |
+| model_match (block fits, regulator and model) | 1 run, 57 s | 1 run, 59 s | 1 run, 52 s | 168 s |
+| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 603 s | 200 runs, 992 s | 200 runs, 511 s | 2105 s |
+| power_up (260 us with calibration) | 5 runs, 203 s | 5 runs, 202 s | 5 runs, 194 s | 598 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 run, 81 s | 1 run, 77 s | 1 run, 86 s | 244 s |
+| quiescent | 1 run, 44 s | - | - | 44 s |
+| trim | 1 run, 56 s | 1 run, 115 s | 1 run, 51 s | 223 s |
 
-The whole CI run took 1290 s: the build and tests, 62 s for
-`signoff/ea_core.toml`, and 1207 s for `signoff/meridian_trim.toml`, of
-which 199 s were the planted faults.
+The whole CI run took 1442 s: the build and tests, 61 s for
+`signoff/ea_core.toml`, and 1359 s for `signoff/meridian_trim.toml`, of
+which 379 s were the planted faults. The yield record ran beside it at the
+lowest scheduling priority.
