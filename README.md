@@ -231,7 +231,8 @@ that it is a deliberate test bug, check that the checks can fail:
 
 Time of each bench in that CI run, from the start of each run's deck to its
 log's last write (extracted core, one ngspice thread a run, eight runs at a
-time). The error_budget and trim_transfer benches are not in the sign-off run, as no row reads them.
+time). The error_budget and trim_transfer benches are not in the sign-off
+run, as no row reads them.
 
 | Bench | tt | ss_cold | ff_hot | All corners |
 |---|---|---|---|---|
