@@ -49,17 +49,7 @@ module controller_reset_tb;
 
     assign outputs = {ready, trim, pass_en, drv_en, cmp_en, az, cal};
 
-    function automatic string output_name(int index);
-        case (index)
-            0:       return "cal";
-            1:       return "az";
-            2:       return "cmp_en";
-            3:       return "drv_en";
-            4:       return "pass_en";
-            10:      return "ready";
-            default: return $sformatf("trim[%0d]", index - 5);
-        endcase
-    endfunction
+    `include "controller_outputs.svh"
 
     function automatic int count_unknown();
         int unknown = 0;

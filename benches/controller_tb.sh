@@ -14,7 +14,7 @@ for index in "${!benches[@]}"; do
 
     # compile and run
     echo "$bench: compiling into $work"
-    iverilog -g2012 -s "$bench" -o "$work/$bench.vvp" rtl/cal_ctrl.sv "benches/$bench.sv"
+    iverilog -g2012 -I benches -s "$bench" -o "$work/$bench.vvp" rtl/cal_ctrl.sv "benches/$bench.sv"
     echo "$bench: running"
     vvp -n "$work/$bench.vvp" | tee "$work/$bench.log"
 

@@ -66,17 +66,7 @@ module controller_tb;
 
     assign outputs = {ready, trim, pass_en, drv_en, cmp_en, az, cal};
 
-    function automatic string output_name(int index);
-        case (index)
-            0:       return "cal";
-            1:       return "az";
-            2:       return "cmp_en";
-            3:       return "drv_en";
-            4:       return "pass_en";
-            10:      return "ready";
-            default: return $sformatf("trim[%0d]", index - 5);
-        endcase
-    endfunction
+    `include "controller_outputs.svh"
 
     // Name a half period
     // Stamp 2n is rising edge n after rst_n and 2n + 1 the falling edge after

@@ -210,6 +210,11 @@ def regulator_deck(env, title, body):
     ])
 
 
+def control_section(lines):
+    """A control section and the deck's end."""
+    return "\n" + "\n".join([".control"] + lines + [".endc", ".csparam vdd_c = {vdd}", ".end", ""])
+
+
 def measure_lines(prefix, half):
     return [
         "tran 100n 260u 0 100n",
@@ -235,17 +240,12 @@ def transistor_run(env):
         "xdut VIN 0 VOUT VREF CLK EN READY meridian_trim",
     ])
     deck = regulator_deck(env, "regulator, transistors", body)
-    deck += "\n" + "\n".join([
-        ".control",
+    deck += control_section([
         "save v(VOUT) v(xdut.rst_n)" + "".join(f" v(xdut.t{bit})" for bit in range(5)),
     ] + measure_lines("transistor", half) + [
         f"meas tran reset_us when v(xdut.rst_n)={half:.6g} rise=1",
         "let reset_us = 1e6*reset_us",
         'echo "reset_us = $&reset_us"',
-        ".endc",
-        ".csparam vdd_c = {vdd}",
-        ".end",
-        "",
     ])
     output = run(env["DIR"], "transistors", deck)
     return figures(output, ["transistor_vout_mv", "transistor_code", "reset_us"])
@@ -267,15 +267,8 @@ def model_run(env, offset0, weights, blocks, reset_us):
         "xdut VIN 0 VOUT VREF CLK rst_n READY meridian_trim_model",
     ])
     deck = regulator_deck(env, "regulator, model", body)
-    deck += "\n" + "\n".join([
-        ".control",
-        "save v(VOUT)" + "".join(f" v(xdut.t{bit})" for bit in range(5)),
-    ] + measure_lines("model", half) + [
-        ".endc",
-        ".csparam vdd_c = {vdd}",
-        ".end",
-        "",
-    ])
+    deck += control_section(["save v(VOUT)" + "".join(f" v(xdut.t{bit})" for bit in range(5))]
+                            + measure_lines("model", half))
     built = [os.path.join(ROOT, "build/model", f"{name}.osdi") for name in MODELS]
     for path in built:
         if not os.path.exists(path):
