@@ -239,7 +239,15 @@ to zero input difference.
 Offset and output error before and after trim
 ---------------------------------------------
 
-YIELD_PARAGRAPH
+The Verilog-A model, fitted to the blocks' spread at each corner, was
+calibrated 10,002 times (Yield record in ``doc/``). Before trim the output
+error has a sigma of about 4 mV and reaches 18.5 mV. After trim its sigma
+is about 2 mV at the calibration supply, with the model's outputs about
+2.5 mV low on average, and 9,997 samples stay within 585 to 615 mV over
+0.9 to 1.2 V and 0 to 5 mA: a yield of 99.95%, at least 99.895% at 95%
+confidence. The five failures are at ss_cold, where the model's search held
+code 15 on offsets of -1.2 to -1.9 mV. These are model figures, and the
+transistors' own accuracy over 8 mismatch samples is in the table above.
 
 .. image:: offset_trim.png
    :alt: Output error before and after trim

@@ -185,24 +185,26 @@ def block_statistics(blocks):
 
 
 def lower_bound(passed, total, confidence=0.95):
-    """One-sided lower bound of a yield, by the normal approximation to the binomial tail."""
+    """One-sided Clopper-Pearson lower bound of a yield."""
     if passed == 0:
         return 0.0
     low, high = 0.0, passed / total
     for _ in range(100):
         middle = (low + high) / 2
-        if normal_tail(passed, total, middle) < 1 - confidence:
+        if passing_tail(passed, total, middle) < 1 - confidence:
             low = middle
         else:
             high = middle
     return low
 
 
-def normal_tail(passed, total, p):
-    """Probability of at least `passed` passes in `total` at yield p."""
-    mean = total * p
-    sigma = math.sqrt(total * p * (1 - p)) or 1e-12
-    return 0.5 * math.erfc((passed - 0.5 - mean) / (sigma * math.sqrt(2)))
+def passing_tail(passed, total, p):
+    """Probability of at least `passed` passes in `total` at yield p, summed over the failures."""
+    if p >= 1:
+        return 1.0
+    return sum(math.exp(math.lgamma(total + 1) - math.lgamma(failures + 1) - math.lgamma(total - failures + 1)
+                        + failures * math.log(1 - p) + (total - failures) * math.log(p))
+               for failures in range(total - passed + 1))
 
 
 def main():

@@ -97,6 +97,7 @@ prints.
 | Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.46 nA | class_b, extracted |
 | Model against transistors, calibrated output, 1 mA, mismatch sample 11 | at most 5 mV | 1.37 mV | 1.99 mV | 0.29 mV | model_match, model and extracted |
 | Calibrated output of the model, same sample | 585 to 615 mV (own row) | 600.0 mV | 600.3 mV | 599.0 mV | model_match, model |
+| Calibration yield, 3,334 samples a corner, 0.9 to 1.2 V and 0 to 5 mA | 585 to 615 mV | 100% | 99.85% | 100% | make yield, model; 99.95% in all, at least 99.895% at 95% confidence (Yield record) |
 | Controller testbench, failed checks and unknown outputs after reset | 0 and 0 | 0 and 0 | | | controller_tb, RTL in Icarus |
 | Controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2998.9 and 0.125 ns | | | controller_flow, routed |
 | Controller routing and antenna violations | 0 | 0 | | | controller_flow, routed |
@@ -209,12 +210,22 @@ fingers at the ends of each row.
 The project needs the sign-off command `signoff`, which runs every bench at
 every corner of `signoff/meridian_trim.limits.toml` (a copy of the
 specification's locked limits) and holds each figure to its limit. Only a
-last line of SIGNOFF PASS is signed off. Until then CI prints SIGNOFF OPEN,
-and every item that is not met yet stands in `signoff/pending` with its
-figure and reason. CI (`.ci/run`) builds the controller from source, draws
-the amplifier core (`make layout`), runs `make test`, then `signoff run` on
-each configuration (`signoff/meridian_trim.toml` and `signoff/ea_core.toml`),
-and prints the pending list.
+last line of SIGNOFF PASS is signed off, and both configurations end with
+it. Any item not met would stand in `signoff/pending` with its figure and
+reason, and the list is empty. CI (`.ci/run`) builds the controller and the
+model from source, draws the amplifier core (`make layout`), runs
+`make test`, then `signoff run` on each configuration
+(`signoff/meridian_trim.toml` and `signoff/ea_core.toml`), and prints the
+pending list.
+
+`signoff run --release` on both configurations, in a clean clone beside a
+read-only copy of the specification's lock and with an empty HOME, ended
+SIGNOFF PASS for each (ea_core: lock, DRC, LVS, PEX, spec and faults;
+meridian_trim: lock, 32 of 32 spec items and 4 of 4 faults), in 1440 s.
+That run was on the commit before the controller benches shared their
+output names and the model match its control sections, two changes that
+leave every figure as it was (`controller_tb`, the ready fault and
+`model_match` at tt rerun by hand).
 
 Six planted faults, each a patch applied to a copy whose first lines say
 that it is a deliberate test bug, check that the checks can fail:
