@@ -227,7 +227,7 @@ output names and the model match its control sections, two changes that
 leave every figure as it was (`controller_tb`, the ready fault and
 `model_match` at tt rerun by hand).
 
-Six planted faults, each a patch applied to a copy whose first lines say
+Five planted faults, each a patch applied to a copy whose first lines say
 that it is a deliberate test bug, check that the checks can fail:
 
 | Fault | Patch | Must fail |
