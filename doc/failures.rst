@@ -730,3 +730,27 @@ first cut also held s1 at the trip point through a 1 uS conductance, a
 (ss_cold, sample 1, 1.3 mV offset) held code 7; with 100 uS it holds 13. The remaining one-code step is
 inside the 5 mV row, and is not modelled: a term for the calibration-mode
 shift would need a transient of the core in calibration at each corner.
+
+Model match against the planted divider fault
+---------------------------------------------
+
+In the first CI run with the model, the planted divider fault
+(``divider_unit_long``) was not caught: ``model_match`` rejected every
+corner with "the core is out of regulation", because its guard against an
+unsettled operating point asked for VOUT within 100 mV of 600 mV, and the
+fault moves VOUT to about 520 mV on purpose. The guard now asks for the
+amplifier's two inputs within 50 mV of each other, which is what an
+unsettled point breaks. With the fault applied, ``model_output`` then read
+520.1 mV at tt and 520.4 mV at ss_cold against 585 mV (``signoff sim ...
+model_match``, patch applied by hand and reverted), and the next CI run
+caught it at every corner.
+
+Yield record: five held codes too low at ss_cold
+------------------------------------------------
+
+In the 10,002-sample yield record on the model, five ss_cold samples with
+offsets of -1.2 to -1.9 mV held code 15 where the search should end near 18
+or 19, and read 582.9 to 586.2 mV (Yield record). A stop at 01111 on a
+clearly negative offset points to a wrong first decision in the model's
+comparator or first stage, not to the trim range. Not analysed or mended:
+the record states the model's yield with these failures in it.
