@@ -9,16 +9,16 @@ module controller_tb;
 
     // Sequence lengths
     localparam int SYNC_FLOPS = 2;
-    localparam int SETTLE_CYCLES = 2;
+    localparam int SETTLE_CYCLES = 1;
     localparam int SEARCH_CYCLES = 5;
     localparam int ENABLE_CYCLES = 1;
     localparam int SOFT_START_CYCLES = 7;
     localparam int HOLD_CYCLES = 20;
 
     // Rising edges after rst_n
-    // The synchronised reset rises on edge SYNC_FLOPS, so the sequencer leaves
-    // its reset state one edge later and settles from there.
-    localparam int SEARCH_EDGE = SYNC_FLOPS + 1 + SETTLE_CYCLES;
+    // The synchronised reset rises on edge SYNC_FLOPS, and the sequencer
+    // settles from there.
+    localparam int SEARCH_EDGE = SYNC_FLOPS + SETTLE_CYCLES;
     localparam int ENABLE_EDGE = SEARCH_EDGE + SEARCH_CYCLES;
     localparam int READY_EDGE = ENABLE_EDGE + ENABLE_CYCLES + SOFT_START_CYCLES;
     localparam int LAST_PERIOD = READY_EDGE + HOLD_CYCLES - 1;

@@ -13,11 +13,10 @@ module cal_ctrl (
     output logic       ready
 );
 
-    localparam int SETTLE_CYCLES = 2;
+    localparam int SETTLE_CYCLES = 1;
     localparam int SOFT_START_CYCLES = 7;
 
     typedef enum logic [2:0] {
-        RESET,
         SETTLE,
         SEARCH,
         ENABLE,
@@ -42,9 +41,12 @@ module cal_ctrl (
     assign reset_sync_n = reset_sync[1];
 
     // Sequence and search
+    // cal and az are high from reset, so the first stage settles through the
+    // synchroniser's two periods already. The sequencer starts in its single
+    // settle period, which keeps READY within 200 us at any clock phase.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            state     <= RESET;
+            state     <= SETTLE;
             count     <= '0;
             bit_index <= 3'd4;
             trim      <= 5'b10000;
@@ -54,11 +56,6 @@ module cal_ctrl (
             ready     <= 1'b0;
         end else begin
             unique case (state)
-                RESET: begin
-                    state <= SETTLE;
-                    count <= '0;
-                end
-
                 SETTLE: begin
                     if (count == 3'(SETTLE_CYCLES - 1)) begin
                         state     <= SEARCH;
@@ -100,7 +97,7 @@ module cal_ctrl (
 
                 DONE: ;
 
-                default: state <= RESET;
+                default: state <= SETTLE;
             endcase
         end
     end
@@ -115,9 +112,8 @@ module cal_ctrl (
             az_window <= 1'b1;
             pass_en   <= 1'b0;
         end else begin
-            az_hold   <= (state == RESET) || (state == SETTLE);
-            az_window <= (state == RESET) || (state == SETTLE)
-                         || ((state == SEARCH) && (bit_index != 3'd0));
+            az_hold   <= state == SETTLE;
+            az_window <= (state == SETTLE) || ((state == SEARCH) && (bit_index != 3'd0));
             pass_en   <= drv_en || ((state == SEARCH) && (bit_index == 3'd0));
         end
     end

@@ -34,16 +34,16 @@ STOP = 250e-6
 RESET_RELEASE = 20e-6
 
 # Sequence table, in clock periods from the first controller edge
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 SEARCH_CYCLES = 5
 ENABLE_CYCLES = 1
 SOFT_START_CYCLES = 7
 
-# The clock phase and the two-flop synchroniser bring the first controller
-# edge to the third rising edge after rst_n, at most 30 us after it.
-SYNC_EDGES = 3
+# The two-flop synchroniser releases the sequencer on the second rising edge
+# after rst_n, at most 20 us after it.
+SYNC_EDGES = 2
 READY_EDGES = SYNC_EDGES + SETTLE_CYCLES + SEARCH_CYCLES + ENABLE_CYCLES + SOFT_START_CYCLES
-READY_BUDGET = 30e-6 + (READY_EDGES - SYNC_EDGES) * PERIOD
+READY_BUDGET = 20e-6 + (READY_EDGES - SYNC_EDGES) * PERIOD
 EDGE_SLACK = 0.2e-6
 
 
@@ -230,7 +230,7 @@ def test_calibration_sequence(tmp_path, capsys, target):
     settle_end = first_edge + SETTLE_CYCLES
     enable_edge = settle_end + SEARCH_CYCLES
     report(capsys, f"target {target:05b}: rst_n at {released * 1e6:.2f} us, "
-           f"first controller edge at {edge(first_edge) * 1e6:.2f} us")
+           f"synchroniser released at {edge(first_edge) * 1e6:.2f} us")
 
     # check the reset state before the search
     for name in ["cal", "cmp_en"]:
