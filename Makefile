@@ -9,11 +9,26 @@ MODELS := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
 CONFIG := signoff/meridian_trim.toml
 
-.PHONY: all cosim model test signoff power-up-plot plots layout crossings yield clean
+# Python environment of the scripts, tests and plots
+# It comes first on every recipe's PATH, so the sign-off's post scripts and
+# command benches run in it too.
+VENV := build/venv
+VENV_PACKAGES := numpy matplotlib pytest
+export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv cosim model test signoff power-up-plot plots layout crossings yield clean
 
 all: cosim model
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
+
+# install the Python packages into build/venv
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
 
 # compile the Verilog-A model
 model: $(MODELS)
@@ -23,21 +38,21 @@ $(MODEL_DIR)/%.osdi: model/%.va
 	openvaf $< -o $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
 # run the project's own tests
-test: cosim
+test: venv cosim
 	python3 -m pytest -q tests
 
 # run the sign-off, every check at every corner
-signoff: cosim model layout
+signoff: venv cosim model layout
 	signoff run $(CONFIG)
 
-# run the power-up bench at typical and plot it
-power-up-plot: cosim
-	signoff sim $(CONFIG) power_up --corner tt
-	python3 scripts/plot_power_up.py build doc/power_up_tt.png
+# run the power-up bench at typical on the drawn core and plot it
+power-up-plot: venv cosim layout
+	signoff sim $(CONFIG) power_up --corner tt --out build/signoff/power_up_plot
+	python3 scripts/plot_power_up.py build/signoff/power_up_plot doc/power_up_tt.png
 
 # run the load step, loop and trim transfer benches on the extracted core and plot them for
 # the datasheet
-plots: cosim layout
+plots: venv cosim layout
 	signoff sim $(CONFIG) load_step --corner tt
 	python3 doc/plot_load_step.py build doc/load_step_tt.png
 	signoff sim $(CONFIG) loop --corner ff_hot
@@ -46,12 +61,12 @@ plots: cosim layout
 	python3 doc/plot_trim_transfer.py build doc/trim_transfer_tt.png
 
 # run the shortest bench of each block at the corner crossings, outside CI
-crossings: cosim layout
+crossings: venv cosim layout
 	python3 scripts/crossings.py benches/crossings.toml build/crossings
 
 # run the calibration yield record on the model, outside CI, from the offset and divider
 # samples of the last sign-off run
-yield: model
+yield: venv cosim model
 	python3 scripts/yield.py build/signoff/meridian_trim/spec build/yield --samples 3334
 
 # draw the amplifier core, and gather its four blocks into the schematic that LVS reads
@@ -83,4 +98,4 @@ $(COSIM_DIR)/cal_ctrl_cosim.so: $(COSIM_SOURCES) $(VLNGGEN)
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
 clean:
-	rm -rf build/cosim build/model
+	rm -rf build/cosim build/model build/venv

@@ -3,7 +3,7 @@ meridian-trim power-up, calibration and regulation
 .include $ROOT/ip/meridian_trim.spice
 .include $ROOT/ip/ea_core.spice
 .include $ROOT/ip/controller.spice
-.param iload=1m cload=100p tramp=10u
+.param iload=1m cload=100p tramp=10u tclk=5u
 
 * supply ramp from 0 V
 vsup sup 0 pwl(0 0 {tramp} {vdd})
@@ -13,8 +13,8 @@ rsup sup VIN 0.5
 vref refs 0 0.12
 rref refs VREF 10k
 
-* 100 kHz clock through 1 kohm, 20 ns edges
-vclk clks 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
+* 100 kHz clock through 1 kohm, 20 ns edges, first rising edge at tclk
+vclk clks 0 pulse(0 {vdd} {tclk} 20n 20n 4.98u 10u)
 rclk clks CLK 1k
 
 * enable tied to the supply
@@ -29,9 +29,11 @@ xwready READY 0 cparasitic c=20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(sup) v(VOUT) v(READY) v(xdut.pass_en) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
-tran 100n 260u 0 100n
-wrdata power_up.dat v(sup) v(VOUT) v(READY) v(xdut.pass_en)
+save v(sup) v(VOUT) v(READY) v(CLK) v(xdut.pass_en) v(xdut.rst_n) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
+* Steps of at most 50 ns. With 100 ns the run at ss_cold, 5 mA and a clock delay of 0.8 us
+* stopped on a time step too small at 6.8 us, during the supply ramp.
+tran 100n 260u 0 50n
+wrdata power_up.dat v(sup) v(VOUT) v(READY) v(CLK) v(xdut.pass_en) v(xdut.rst_n)
 
 * settled output and held code
 meas tran vout_end avg v(VOUT) from=240u to=260u

@@ -130,13 +130,29 @@ def kick_ratio(time, vout, t_kick, window):
 
 # power-up
 
-def rising_edge(time, signal, level):
+def rising_edges(time, signal, level):
     above = signal > level
     edges = np.nonzero(~above[:-1] & above[1:])[0]
-    if edges.size == 0:
+    return [time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]) for i in edges]
+
+
+def rising_edge(time, signal, level):
+    edges = rising_edges(time, signal, level)
+    if not edges:
         raise MeasureError("no rising edge")
-    i = edges[0]
-    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+    return edges[0]
+
+
+def clock_lead(time, clock, t_reset, level):
+    """Time from the last rising clock edge before reset release to the release.
+
+    A lead just above zero is the worst phase: the synchroniser then waits
+    almost a whole period for its first edge.
+    """
+    before = [edge for edge in rising_edges(time, clock, level) if edge <= t_reset]
+    if not before:
+        raise MeasureError("no clock edge before reset release")
+    return t_reset - before[-1]
 
 
 def value_at(time, signal, t):
@@ -215,9 +231,13 @@ def bench_power_up(folder):
     vout = column(table, "v(vout)", path)
     t_ready, t_pin = ready_time(time, vout, column(table, "v(ready)", path), vdd)
     t_pass = rising_edge(time, column(table, "v(xdut.pass_en)", path), vdd / 2)
+    t_reset = rising_edge(time, column(table, "v(xdut.rst_n)", path), vdd / 2)
+    lead = clock_lead(time, column(table, "v(clk)", path), t_reset, vdd / 2)
     after = time >= t_pass
     return {
         "t_ready_us": 1e6 * t_ready,
+        "t_rst_n_us": 1e6 * t_reset,
+        "clock_lead_us": 1e6 * lead,
         "vout_at_ready_mv": 1e3 * value_at(time, vout, t_pin),
         "vout_peak_mv": 1e3 * float(np.max(vout[after])),
     }

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Plot the power-up run of the power_up bench."""
 
-import glob
 import os
 import sys
 
@@ -14,17 +13,17 @@ sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
 
 
-def find_run(build):
-    runs = sorted(glob.glob(os.path.join(build, "signoff", "*", "spec", "power_up", "tt", "**", "power_up.dat"), recursive=True),
-                  key=os.path.getmtime)
-    if not runs:
-        raise measure.MeasureError(f"no power_up.dat at tt under {build}")
-    return runs[-1]
+def find_run(folder):
+    # the bench's own run at tt, 1 mA and 100 pF, not one of the rows' variants
+    path = os.path.join(folder, "spec", "power_up", "tt", "power_up.dat")
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"no power_up.dat of the run at tt under {folder}")
+    return path
 
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: plot_power_up.py BUILD_DIR OUT.png", file=sys.stderr)
+        print("usage: plot_power_up.py SIGNOFF_OUT_DIR OUT.png", file=sys.stderr)
         return 2
     try:
         path = find_run(argv[1])

@@ -193,6 +193,25 @@ def test_ready_time_without_ready():
         measure.ready_time(time, vout, np.zeros(time.shape), 1.0)
 
 
+def clock(delay):
+    time = np.linspace(0, 60e-6, 60001)
+    phase = np.mod(time - delay, 10e-6)
+    return time, np.where((time >= delay) & (phase < 5e-6), 1.0, 0.0)
+
+
+def test_clock_lead_takes_the_last_edge_before_release():
+    time, signal = clock(0.8e-6)
+    assert measure.clock_lead(time, signal, 21.0e-6, 0.5) == pytest.approx(0.2e-6, abs=2e-9)
+    time, signal = clock(1.2e-6)
+    assert measure.clock_lead(time, signal, 21.0e-6, 0.5) == pytest.approx(9.8e-6, abs=2e-9)
+
+
+def test_clock_lead_without_an_edge_before_release():
+    time, signal = clock(30e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_lead(time, signal, 21.0e-6, 0.5)
+
+
 # forced code sweep
 
 def sweep(best, held):
