@@ -8,6 +8,8 @@ MODEL_DIR := build/model
 MODELS := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
 CONFIG := signoff/meridian_trim.toml
+# extra options of signoff sim, for example SIM_FLAGS="-j 4" to use four cores
+SIM_FLAGS ?=
 
 # Python environment of the scripts, tests and plots
 # It comes first on every recipe's PATH, so the sign-off's post scripts and
@@ -47,17 +49,17 @@ signoff: venv cosim model layout
 
 # run the power-up bench at typical on the drawn core and plot it
 power-up-plot: venv cosim layout
-	signoff sim $(CONFIG) power_up --corner tt --out build/signoff/power_up_plot
+	signoff sim $(CONFIG) $(SIM_FLAGS) power_up --corner tt --out build/signoff/power_up_plot
 	python3 scripts/plot_power_up.py build/signoff/power_up_plot doc/power_up_tt.png
 
 # run the load step, loop and trim transfer benches on the extracted core and plot them for
 # the datasheet
 plots: venv cosim layout
-	signoff sim $(CONFIG) load_step --corner tt
+	signoff sim $(CONFIG) $(SIM_FLAGS) load_step --corner tt
 	python3 doc/plot_load_step.py build doc/load_step_tt.png
-	signoff sim $(CONFIG) loop --corner ff_hot
+	signoff sim $(CONFIG) $(SIM_FLAGS) loop --corner ff_hot
 	python3 doc/plot_loop_gain.py build doc/loop_gain_ff_hot.png
-	signoff sim $(CONFIG) trim_transfer --corner tt
+	signoff sim $(CONFIG) $(SIM_FLAGS) trim_transfer --corner tt
 	python3 doc/plot_trim_transfer.py build doc/trim_transfer_tt.png
 
 # run the shortest bench of each block at the corner crossings, outside CI
