@@ -58,15 +58,18 @@ sequence on CLK:
    * - Reset
      - 2
      - Reset release is synchronised. The amplifier's inputs are both on
-       VREF, the pass device is off and the code is 10000.
+       VREF, the pass device is off and the code is 10000, so the first
+       stage already settles.
    * - Settle
-     - 2
+     - 1
      - The first stage settles with both inputs at VREF.
    * - Search
      - 5
      - One bit a period, from the top bit down. The comparator is zeroed in
        the first half of each period and decides at its end whether the
-       code is too high.
+       code is too high. One DAC unit, half a step, is steered into the
+       first stage while the search runs, so the held code is the one
+       nearest the null.
    * - Enable
      - 1
      - The pass device is enabled half a period before the driver, the
@@ -77,7 +80,8 @@ sequence on CLK:
      - VOUT ramps to 0.6 V without overshoot.
    * - Ready
      -
-     - READY rises, about 175 us after reset is released, and enables the
+     - READY rises on the 16th clock edge after reset is released (150 to
+       160 us after it, by the clock's phase), and enables the
        transient path that catches fast load steps.
 
 The code is held until EN falls or VIN drops below the reset threshold.

@@ -297,3 +297,99 @@ Second round
        offset sigma is about 0.8 mV against a span of at least 8 mV.
      - ``offset`` bench, row ``offset_coverage`` (200 samples a corner,
        3 sigma of offset over span within +/-0.75); ``trim`` bench.
+
+Review of the third release
+---------------------------
+
+The third release was read netlist by netlist, with its benches, model and
+layout, and a few cases were run beside the benches. Figures are from the
+extracted core inside the closed loop unless they say schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - D1
+     - READY rose on the 18th clock edge after rst_n. With an edge just
+       before rst_n rises (21.0 us at ss_cold) it came at 200.4 us, over
+       the 200 us row; the benches' own clock phase read 195.0 us.
+     - Blocks a row
+     - The controller drops its idle reset edge and one settle period, as
+       cal and az are high from reset and the first stage settles through
+       the synchroniser's periods. READY rises on the 16th edge: at most
+       174.2, 180.8 and 170.8 us at tt, ss_cold and ff_hot over the clock's
+       phase (D1_RESULTS).
+     - ``power_up`` bench, rows ``startup_time_phase`` and
+       ``output_at_ready_phase`` at three clock delays that put an edge
+       about 0.2 us ahead of rst_n at every corner, 0 and 5 mA; the bench
+       prints the lead as ``clock_lead_us``. ``controller_tb`` and
+       ``tests/test_controller_cosim.py`` check the 16 edges.
+   * - D2
+     - D2_CASE
+     - Costs margin
+     - D2_FIX
+     - D2_TEST
+   * - D3
+     - D3_CASE
+     - Verification can pass falsely
+     - D3_FIX
+     - D3_TEST
+   * - D4
+     - D4_CASE
+     - Blocks rows
+     - D4_FIX
+     - D4_TEST
+   * - D5
+     - The divider's 3 sigma read -2.93 to 2.88 mV at the output against
+       +/-3 mV on the schematic alone, with nothing left for layout
+       gradients.
+     - Costs margin
+     - Each unit is 6 um by 270 um (1620 um2, 45 squares): 11,340 um2 of
+       rhigh with the dummies, against 5,040 um2. The 3 sigma reads -1.94
+       to 1.91 mV at every corner (schematic), which leaves about 1 mV of
+       the 3 mV budget term for gradients once the divider is drawn.
+     - ``divider`` bench, row ``divider_mismatch`` (200 samples a corner).
+   * - D6
+     - On a clean clone with an empty HOME, ``make power-up-plot`` stopped
+       for want of the layout's schematic, and ``make test`` relied on
+       numpy, matplotlib and pytest being installed.
+     - Minor
+     - Every make target builds what it uses. The scripts run in a virtual
+       environment under ``build/venv`` that the targets install on first
+       use, and ``.ci/run`` runs ``make test`` as the README gives it and
+       the sign-off in the same environment.
+     - ``.ci/run`` on a clean clone with an empty HOME; the README's two
+       commands run there.
+
+Third round
+-----------
+
+The third revision of the plan brings a VSS-referred driver (T1, T2, T4),
+which is not built yet and is listed in ``signoff/pending``. The two
+findings that this release answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - T3
+     - Swapping the inputs would not change the search's sign, and a
+       permanent half-step offset would not centre the residual.
+     - Blocks a row
+     - No swap. The half-step shift acts only while cal is high (D2).
+     - ``accuracy`` bench, row ``search_residual``; ``model_match``.
+   * - T5
+     - One clock period fewer still gave 190.4 us at the worst phase.
+     - Minor
+     - Both the idle reset edge and one settle period are dropped (D1).
+     - ``power_up`` bench, row ``startup_time_phase``.

@@ -754,3 +754,34 @@ or 19, and read 582.9 to 586.2 mV (Yield record). A stop at 01111 on a
 clearly negative offset points to a wrong first decision in the model's
 comparator or first stage, not to the trim range. Not analysed or mended:
 the record states the model's yield with these failures in it.
+
+Start-up time at the worst clock phase
+--------------------------------------
+
+READY rose on the 18th clock edge after rst_n. With a clock edge just
+before rst_n rises (21.0 us at ss_cold) it came at 200.4 us, over the
+200 us row, although the benches' own clock phase gave 195.0 us. The
+controller now leaves its idle reset edge out and settles for one period,
+because cal and az are high from reset and the first stage settles through
+the synchroniser's two periods. READY rises on the 16th edge. Over three
+clock delays that put an edge 0.17 to 0.19 us ahead of rst_n at each corner,
+or just after it, the start-up time reads at most 174.2, 180.8 and 170.8 us
+at tt, ss_cold and ff_hot, at 0 and 5 mA (``signoff sim ... power_up``, all
+three corners, extracted core, before the half-step shift was added).
+
+In that run the ss_cold case at 5 mA with the clock delayed 0.8 us stopped on
+a time step too small at 6.8 us, during the supply ramp and before any
+clock edge reached the controller. The same deck cut at 30 us failed the
+same way, and passed with steps of at most 50 ns or with ``uic``. The
+power-up bench now takes steps of at most 50 ns, which cost a third more
+time (36 to 49 s for that run) and left its output and code as they were.
+
+Divider mismatch against layout gradients
+-----------------------------------------
+
+The divider's 3 sigma read -2.93 to 2.88 mV at the output against +/-3 mV on
+the schematic alone, with no room for the gradients that drawing it will
+add. Each unit is now 6 um by 270 um (1620 um2, the same 45 squares), and
+the 3 sigma reads -1.94 to 1.91 mV at every corner (``signoff sim ...
+divider``, 200 samples a corner, schematic). The seven units with their
+dummies take 11,340 um2 of rhigh against 5,040 um2 before.

@@ -39,6 +39,11 @@ module ea_model(vin, vss, vref, fb, cal, t0, t1, t2, t3, t4, s1);
 
         // tie both inputs to vref during calibration
         cal_on = 0.5 * (1 + tanh((V(cal, vss) - supply / 2) / vlogic));
+
+        // shift the code down by half a step during calibration
+        // The DAC steers one unit, half of bit 0, into the other folding node
+        // while cal is high, so the search ends on the nearest code.
+        offset = offset - cal_on * 0.5 * weight0;
         error = (1 - cal_on) * V(fb, vref) - offset;
 
         // drive s1 up with the error, towards mid-supply at rest

@@ -51,13 +51,16 @@ model, the schematic or the extracted core. The datasheet is
 | VREF | input | 120 mV reference, driven through 10 kohm |
 | CLK | input | 100 kHz calibration clock |
 | EN | input | High to run. Low resets the controller, turns the pass device off and lets the divider discharge VOUT. On supply ramps slower than 10 us, EN must stay low until VIN has reached 0.9 V, so that the search never runs with a starved amplifier. |
-| READY | output | High once calibration is done and the soft start has ended (about 175 us after reset is released). It also enables the transient path. |
+| READY | output | High once calibration is done and the soft start has ended (on the 16th clock edge after reset is released, 150 to 160 us after it by the clock's phase). It also enables the transient path. |
 
 The power-on reset releases about 5 us after VIN passes 0.74 V (tt) with the
-bias running and EN high. The controller then settles for two clock periods,
-decides one bit per period with the comparator auto-zeroed in the first half,
-enables the driver, and raises READY eight periods later (one enable period
-and seven of soft start).
+bias running and EN high. The first stage settles with both inputs on VREF
+while the controller synchronises the release (two clock periods) and for
+one more period. The controller then decides one bit per period with the
+comparator auto-zeroed in the first half and a half-step shift in the first
+stage, so that the search ends on the code nearest the null, enables the
+driver, and raises READY eight periods later (one enable period and seven
+of soft start).
 
 ## Results
 
@@ -122,22 +125,25 @@ review. The four notes are in `doc/`.
 
 You need the machine's ngspice (with vlnggen and d_cosim), Verilator, Magic,
 the IHP SG13G2 kit under `PDK_ROOT`, a Python with the klayout module in
-`PYTHON_EXE`, Python 3 with numpy, matplotlib and pytest, and the sign-off
-command `signoff`.
+`PYTHON_EXE`, Python 3 with its venv module, and the sign-off command
+`signoff`. The make targets install numpy, matplotlib and pytest into a
+virtual environment under `build/venv` on first use, and run every script
+there.
 
-Draw the amplifier core and write its GDS and LVS schematic under
-`build/layout/`:
-
-    make layout
-
-Run the power-up simulation at typical and write its plot to
-`doc/power_up_tt.png`:
+On a fresh clone two commands get you going. The first draws the amplifier
+core, builds the controller, runs the power-up bench at typical on the
+extracted core and writes its plot to `doc/power_up_tt.png`:
 
     make power-up-plot
 
-Run the tests (the measurement code and the controller in ngspice):
+The second runs the tests (the measurement code, and the controller in
+ngspice):
 
     make test
+
+`SIM_FLAGS="-j 4"` limits the bench runs of any target to four cores.
+`make layout` alone draws the core and writes its GDS and LVS schematic
+under `build/layout/`.
 
 Run each block's shortest bench at the corner crossings, outside CI. It
 records in `build/crossings` the figures that Corner crossings in `doc/`
