@@ -100,7 +100,7 @@ set vhigh = $&vh
 
 * forced sweep: the amplifier's input difference in regulation at vdd and 1 mA, for the
 * held code and three codes either side, as operating points of the same circuit. The
-* difference falls monotonically with the code, so a best code at the edge of the window
+* difference rises monotonically with the code, so a best code at the edge of the window
 * reads as three codes off. Sweeping in the transient stopped runs with a time step too
 * small at the forced code changes (see the design failures).
 meas tran vlast find v(sup) at=630u

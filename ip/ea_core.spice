@@ -3,7 +3,7 @@
 .subckt ea_core VIN VSS vbp vbpc vbn vbnc vref fb vout cal t0 t1 t2 t3 t4 s1 cm
 * first stage, trim and input switches
 xota VIN VSS vbp vbpc vbn vbnc in_fb in_ref f1 f2 s1 ota
-xdac VIN VSS vbp vref t0 t1 t2 t3 t4 f1 f2 trim_dac
+xdac VIN VSS vbp vref cal t0 t1 t2 t3 t4 f1 f2 trim_dac
 xsw VIN VSS vref fb cal in_ref in_fb cal_switch
 
 * switch drive

@@ -529,9 +529,9 @@ proc draw_dac {} {
     set pitch 20.38
     set rows {
         {ug ug u4 ug ug} {ug u4 u3 u4 ug} {ug u3 u2 ug ug} {u0 u4 u1 u4 ug}
-        {ug ug u2 u3 ug} {ug u4 u3 u4 ug} {ug ug u4 ug} {sg sg sg sg sg}
+        {ug ug u2 u3 ug} {ug u4 u3 u4 ug} {ug ug u4 ug u5} {sg sg sg sg sg}
     }
-    set vertical {u0 9.0 u1 9.8 u2 10.6 u3 11.4 u4 12.2 sg 13.0 ug 18.5}
+    set vertical {u0 9.0 u1 9.8 u2 10.6 u3 11.4 u4 12.2 sg 13.0 u5 13.8 ug 18.5}
     set bottom 82.0
     set step 4.4
     set count [llength $rows]
@@ -540,7 +540,6 @@ proc draw_dac {} {
         set dummy [expr {$r < 0 || $r == $count}]
         set drains [expr {$dummy ? {VIN VIN VIN VIN VIN} : [lindex $rows $r]}]
         set fingers [expr {2 * [llength $drains] - 2}]
-        if {[llength $drains] == 4} {set fingers 7}
         set name unit$r
         mos $name sg13_lv_pmos 0.5 20 $fingers [expr {$left + $fingers * $pitch / 2.0}] $y
 
@@ -621,10 +620,45 @@ proc draw_dac {} {
         vwire m4 [dict get $vertical u$b] [expr {[lindex $levels 0] - 1.6}] \
             [expr {$bottom + $step * $count + 3.6}]
     }
-    vwire m2 3.0 [expr {[lindex $levels 0] - 1.5 + 3.78}] $top
+    vwire m2 3.0 [expr {[lindex $levels 0] - 1.5 + 3.78}] 123.5
     hwire m2 $top 3.0 17.5
     via 1 2 17.5 $top
-    ring p -14.0 82.0 14.5 115.5
+
+    # steer the shift unit: NMOS into f2 and PMOS to ground, both gated by cal
+    small shift sg13_lv_nmos 0.3 0.5 -4.0 118.0 0.0 0.0
+    lassign [end shift d] x y
+    vwire m2 $x $y 117.1
+    via 2 4 $x 117.1
+    lassign [end shift s] x y
+    vwire m2 $x $y 116.4
+    via 2 3 $x 116.4
+    hwire m3 116.4 $x 13.8
+    vwire m4 13.8 115.8 116.4
+    via 3 4 13.8 116.4
+    ring p -14.0 82.0 14.5 121.0
+
+    small rest sg13_lv_pmos 0.3 0.5 0.5 126.0 0.0 0.0
+    lassign [end rest s] x y
+    vwire m2 $x $y 116.4
+    via 2 3 $x 116.4
+    lassign [end rest d] x y
+    vwire m2 $x $y 121.0
+    via 1 2 $x 121.0
+    ring n -3.0 123.5 4.0 129.0
+    rect nwell -3.6 122.9 4.6 129.6
+    via 1 2 3.0 123.5
+
+    # bring cal from the input switches to both gates
+    hwire m3 63.0 -16.0 26.0
+    via 3 4 -16.0 63.0
+    vwire m4 -16.0 63.0 127.8
+    via 3 4 -16.0 127.8
+    hwire m3 127.8 -16.0 0.5
+    foreach name {shift rest} {
+        lassign [end $name g] x y
+        vwire m2 $x $y 127.8
+        via 2 3 $x 127.8
+    }
 
     # place the reference loop above the array: PMOS pair and tail, tracks, NMOS loads and follower
     set origin [list 0 $lift]
@@ -774,8 +808,8 @@ proc draw_dac {} {
     set origin [list 0 $lift]
     via 1 3 20.0 137.0
     hwire m3 137.0 5.0 20.0
-    vwire m3 5.0 137.0 [expr {115.5 - $lift}]
-    via 1 3 5.0 [expr {115.5 - $lift}]
+    vwire m3 5.0 137.0 [expr {121.0 - $lift}]
+    via 1 3 5.0 [expr {121.0 - $lift}]
     set origin {0 0}
     via 1 2 14.5 82.0
     vwire m2 14.5 82.0 62.0

@@ -169,7 +169,7 @@ def best_code(codes, difference, held):
     """Code of a forced sweep around the held code that leaves the least input difference.
 
     The sweep must hold each code from held - SWEEP_REACH to held + SWEEP_REACH, clipped
-    to 0 and 31, once. The difference falls monotonically with the code, so a best code
+    to 0 and 31, once. The difference rises monotonically with the code, so a best code
     at an inner edge of the window means that the true best lies at least that far off.
     """
     codes = np.asarray(codes)
@@ -178,6 +178,30 @@ def best_code(codes, difference, held):
         raise MeasureError(f"the sweep holds codes {codes.tolist()}, not each of {expected[0]} to {expected[-1]} once")
     magnitude = np.abs(np.asarray(difference))
     return int(codes[np.argmin(magnitude)]), float(np.min(magnitude))
+
+
+def residual_step(codes, difference, held):
+    """Input difference at the held code over the step of the same sweep, signed.
+
+    The step is the slope between the held code's neighbours (one side at code 0 or 31), and
+    the difference must rise through the held code. A result of -0.3 means that the null lies
+    0.3 of a step above the held code.
+    """
+    codes = np.asarray(codes)
+    difference = np.asarray(difference, dtype=float)
+    if codes.shape != difference.shape:
+        raise MeasureError("the sweep has unequal code and difference columns")
+    expected = list(range(max(0, held - SWEEP_REACH), min(31, held + SWEEP_REACH) + 1))
+    if sorted(codes.tolist()) != expected:
+        raise MeasureError(f"the sweep holds codes {codes.tolist()}, not each of {expected[0]} to {expected[-1]} once")
+    at = dict(zip(codes.astype(int).tolist(), difference.tolist()))
+
+    # take the slope from the neighbours
+    lower, upper = max(0, held - 1), min(31, held + 1)
+    if not at[lower] <= at[held] <= at[upper] or at[upper] <= at[lower]:
+        raise MeasureError(f"the difference does not rise through the held code {held}")
+    step = (at[upper] - at[lower]) / (upper - lower)
+    return at[held] / step
 
 
 # benches
@@ -236,12 +260,14 @@ def bench_accuracy(folder):
     code = code_at(time, bits, ACCURACY_HELD_AT, supply)
     sweep_path = os.path.join(folder, "sweep.dat")
     sweep = read_table(sweep_path)
-    best, residual = best_code(column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path), code)
+    codes, difference = column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path)
+    best, residual = best_code(codes, difference, code)
     return {
         "code": code,
         "best_code": best,
         "best_residual_mv": 1e3 * residual,
         "code_error_lsb": abs(code - best),
+        "residual_step": residual_step(codes, difference, code),
     }
 
 

@@ -234,6 +234,76 @@ def test_sweep_around_another_code():
         measure.best_code(codes, difference, 20)
 
 
+# residual at the held code
+
+def rising_sweep(null, held, slope=0.6e-3):
+    """Forced sweep around the held code whose difference rises through zero at code null."""
+    window = list(range(max(0, held - 3), min(31, held + 3) + 1))
+    codes = np.array(window[1::2] + window[0::2], dtype=float)
+    return codes, slope * (codes - null)
+
+
+@pytest.mark.parametrize("null,held,expected", [(13.3, 13, -0.3), (12.6, 13, 0.4), (15.0, 15, 0.0), (0.8, 0, -0.8), (30.9, 31, 0.1)])
+def test_residual_step_known_answer(null, held, expected):
+    codes, difference = rising_sweep(null, held)
+    assert measure.residual_step(codes, difference, held) == pytest.approx(expected, abs=1e-9)
+
+
+def test_residual_step_ignores_the_step_size():
+    codes, difference = rising_sweep(13.3, 13, slope=1.3e-3)
+    assert measure.residual_step(codes, difference, 13) == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_residual_step_sign_follows_the_side_of_the_null():
+    below = measure.residual_step(*rising_sweep(13.25, 13), 13)
+    above = measure.residual_step(*rising_sweep(12.75, 13), 13)
+    assert below == pytest.approx(-0.25, abs=1e-9)
+    assert above == pytest.approx(0.25, abs=1e-9)
+
+
+def test_residual_step_falling_sweep_fails():
+    codes, difference = rising_sweep(13.3, 13)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_step(codes, -difference, 13)
+
+
+def test_residual_step_garbled_neighbour_fails():
+    codes, difference = rising_sweep(13.3, 13)
+    difference[codes == 14] = difference[codes == 12]
+    with pytest.raises(measure.MeasureError):
+        measure.residual_step(codes, difference, 13)
+
+
+def test_residual_step_short_sweep_fails():
+    codes, difference = rising_sweep(13.3, 13)
+    keep = codes != 14
+    with pytest.raises(measure.MeasureError):
+        measure.residual_step(codes[keep], difference[keep], 13)
+
+
+def test_residual_step_unequal_columns_fail():
+    codes, difference = rising_sweep(13.3, 13)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_step(codes, difference[:-1], 13)
+
+
+def test_accuracy_bench_reports_the_residual(monkeypatch, tmp_path):
+    time = np.linspace(0, 640e-6, 641)
+    held = 17
+    bits = [np.full(time.shape, ((held >> k) & 1) * 1.2) for k in range(5)]
+    write(tmp_path / "accuracy.dat", ["time", "v(sup)"] + [f"v(t{k})" for k in range(5)],
+          np.column_stack([time, np.full(time.shape, 1.2)] + bits))
+    codes, difference = rising_sweep(17.4, held)
+    with open(tmp_path / "sweep.dat", "w") as handle:
+        handle.write("code difference\n")
+        for code, value in zip(codes, difference):
+            handle.write(f"{code:.0f} {value:.6e}\n")
+    results = measure.bench_accuracy(str(tmp_path))
+    assert results["code"] == held
+    assert results["code_error_lsb"] == 0
+    assert results["residual_step"] == pytest.approx(-0.4, abs=1e-6)
+
+
 def test_main_without_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "loop"]) == 2
