@@ -754,3 +754,79 @@ or 19, and read 582.9 to 586.2 mV (Yield record). A stop at 01111 on a
 clearly negative offset points to a wrong first decision in the model's
 comparator or first stage, not to the trim range. Not analysed or mended:
 the record states the model's yield with these failures in it.
+
+Search ending below the null
+----------------------------
+
+The controller keeps the bit under trial while cmp is low, so the search
+ends on the largest code that the comparator does not call too high. The
+held code then leaves the amplifier's input between zero and one step from
+its null, always on the same side, which is a bias of half a step (about
+1.5 mV at the output). The accuracy bench reports this as ``residual_step``,
+the input difference at the held code in regulation over the step of the
+same sample, taken from the forced sweep's neighbouring codes. A negative
+value means that the null lies above the held code. The project row
+``search_residual`` holds it within +/-0.6 at tt over 8 samples.
+
+Before the change (``signoff sim signoff/meridian_trim.toml accuracy
+--corner tt --samples 8``, extracted core, other blocks schematic) the eight
+samples read 0.07, 0.03, -0.15, -0.32, -0.72, -0.90, -0.41 and -0.65, with a
+mean of -0.38. The small positive values come from the first stage's
+operating point, which differs between regulation and calibration, so that
+the null in regulation lies a few hundredths of a step below the one that
+the comparator sees.
+
+The fix adds one more finger of the unit mirror to the DAC, steered into f2
+while cal is high and to VSS through a PMOS while cal is low. A code step
+moves one unit from f2 to f1, so the unit is worth half a step, and during
+the comparison it lowers the code under trial by half a step. The unit sits
+in the array's last row beside the others. Steered to VSS through an NMOS,
+it would leave its node at VSS, and the off f2 switch, with no reverse gate
+bias, would leak 3.2 nA at ff_hot, most of a unit (a 0.3 by 0.5 um NMOS with
+0.27 V across it, scratch operating point). Through the PMOS the node rests
+at 0.29 to 0.43 V over the three corners, and that switch leaks about
+18 pA. Scratch operating points of the schematic core at code 16 give a
+shift of 0.500, 0.500 and 0.501 of the step with cal high at tt, ss_cold and
+ff_hot (4.03, 2.87 and 3.82 nA at s1), and an s1 current in regulation
+within 0.1 pA of the unchanged DAC's.
+
+After the change, the same command read 0.42, 0.50, 0.39, -0.25, 0.41,
+0.03, -0.33 and -0.34 (mean 0.10), with ``code_error_lsb`` 0 to 1 and
+``vout_mv`` 598.1 to 603.3 mV. The three new devices shift the kit's
+mismatch draws for the devices after them, so these are not the samples of
+the first run. As a paired reference, a scratch copy of the new core with
+both steering gates tied to VSS, whose extraction lists the same devices in
+the same order, was run with the same command. It read -0.63, -0.48, -0.59,
+-0.25, -0.61, 0.03, -0.33 and -0.34 (mean -0.40, three samples outside the
+row). With the shift, samples 1, 2, 3 and 5 hold one code higher, and the
+mean of the sixteen output plateaus rises from 599.3 to 600.8 mV. Three
+samples at ff_hot (``--samples 3``, extracted core) read 0.27 to 0.37, with
+``code_error_lsb`` 0 and ``vout_mv`` 599.7 to 606.5 mV. Three samples at
+ss_cold read 598.5 to 603.2 mV, and their sweeps are in the next note.
+
+The trim bench did not move (``signoff sim ... trim`` at tt, ss_cold and
+ff_hot, extracted core): the step is 0.604, 0.643 and 0.554 mV, the span
+9.27, 9.82 and 8.37 mV, and the four quarter-step decisions are right. The
+core's own sign-off (``signoff run signoff/ea_core.toml``) reports no DRC
+violation, an LVS match of 76 devices and 17 ports, and 45,433 um2, the
+same area as before.
+
+The model's amplifier has no such shift, so its search still ends below the
+null while the transistors end on the nearest code. The model was not
+changed and ``model_match`` was not run after this change.
+
+Forced sweep off regulation at ss_cold
+--------------------------------------
+
+At ss_cold some operating points of the accuracy bench's forced sweep fail
+gmin and source stepping and fall back to a transient operating point that
+ends off regulation, with an input difference near -0.47 V. With the new
+core (``signoff sim ... accuracy --corner ss_cold --samples 3``, extracted
+core) sample 1 read -0.484 V at all seven codes and sample 2 read it at one
+code, so ``code_error_lsb`` read 3 in sample 1. The core before the change
+(same command, its own samples) had one and two such points in samples 1
+and 2. The output plateaus come from the transient and are not affected.
+``residual_step`` is left out of a sweep that does not rise through the
+held code in steps like its others, so that the output rows of the run
+still stand. The ``code_error`` and ``search_residual`` rows run at tt,
+where every sweep point of these runs converged. Not fixed.

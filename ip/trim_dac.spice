@@ -58,16 +58,18 @@ xs4n f2 tb4 u4 VSS sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.36p ad=0.36p ps=3.6u pd=
 xi4 tb4 t4 VIN VSS sg13g2_inv_1
 * a bit high steers its units into f1, which pulls s1 down
 
-* half-step shift, one unit into f2 while cal is high
+* half-step shift while cal is high
 xu5 u5 unit_gate VIN VIN sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* A finger of the mirror like bit 0, so the shift stays half a step at every corner.
-* One unit into f2 lowers the code by half a step during the comparison, and the search then
-* ends on the code nearest the null instead of the one below it.
+* A finger of the mirror like bit 0. A code step moves one unit from f2 to f1, so one unit into
+* f2 during the comparison acts as half a step down, and the search ends on the code nearest
+* the null instead of the one below it. Being a unit, it follows the step over the corners.
 xs5n f2 cal u5 VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* bit 0's switch
 xs5r VSS cal u5 VIN sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* In regulation the unit flows to VSS through a PMOS, so its current never stops and u5 rests
-* a PMOS threshold above VSS. An NMOS there would hold u5 at VSS, and the off f2 switch would
-* then leak about 3 nA (most of a unit) at ff_hot with no reverse gate bias.
+* In regulation the unit flows to VSS through this PMOS, so its current never stops and u5 rests
+* near a PMOS threshold (0.29 to 0.43 V). The off f2 switch then has its gate 0.2 to 0.27 V
+* below its source, as every bit's off switch has. An NMOS here would hold u5 at VSS, and the
+* off f2 switch would leak about 3 nA at ff_hot, most of a unit.
 
 * take the unit current back out of the folding nodes
 xkp sink_gate unit_gate VIN VIN sg13_lv_pmos w=4u l=20u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u

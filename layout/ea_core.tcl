@@ -624,7 +624,7 @@ proc draw_dac {} {
     hwire m2 $top 3.0 17.5
     via 1 2 17.5 $top
 
-    # steer the shift unit: NMOS into f2 and PMOS to ground, both gated by cal
+    # steer the shift unit into f2 or to ground with cal
     small shift sg13_lv_nmos 0.3 0.5 -4.0 118.0 0.0 0.0
     lassign [end shift d] x y
     vwire m2 $x $y 117.1

@@ -183,9 +183,10 @@ def best_code(codes, difference, held):
 def residual_step(codes, difference, held):
     """Input difference at the held code over the step of the same sweep, signed.
 
-    The step is the slope between the held code's neighbours (one side at code 0 or 31), and
-    the difference must rise through the held code. A result of -0.3 means that the null lies
-    0.3 of a step above the held code.
+    The step is the slope between the held code's neighbours (one side at code 0 or 31). The
+    difference must rise through the held code in steps within a factor of two of the sweep's
+    median step, which rejects a sweep point that settled off regulation. A result of -0.3
+    means that the null lies 0.3 of a step above the held code.
     """
     codes = np.asarray(codes)
     difference = np.asarray(difference, dtype=float)
@@ -196,10 +197,13 @@ def residual_step(codes, difference, held):
         raise MeasureError(f"the sweep holds codes {codes.tolist()}, not each of {expected[0]} to {expected[-1]} once")
     at = dict(zip(codes.astype(int).tolist(), difference.tolist()))
 
-    # take the slope from the neighbours
+    # take the slope from the neighbours, each side like the sweep's typical step
+    typical = float(np.median(np.diff([at[c] for c in expected])))
     lower, upper = max(0, held - 1), min(31, held + 1)
-    if not at[lower] <= at[held] <= at[upper] or at[upper] <= at[lower]:
-        raise MeasureError(f"the difference does not rise through the held code {held}")
+    sides = [at[held] - at[lower]] if lower < held else []
+    sides += [at[upper] - at[held]] if upper > held else []
+    if typical <= 0 or any(not typical / 2 <= side <= 2 * typical for side in sides):
+        raise MeasureError(f"the difference does not rise through the held code {held} in steps like the sweep's")
     step = (at[upper] - at[lower]) / (upper - lower)
     return at[held] / step
 
@@ -262,13 +266,22 @@ def bench_accuracy(folder):
     sweep = read_table(sweep_path)
     codes, difference = column(sweep, "code", sweep_path), column(sweep, "difference", sweep_path)
     best, residual = best_code(codes, difference, code)
-    return {
+    results = {
         "code": code,
         "best_code": best,
         "best_residual_mv": 1e3 * residual,
         "code_error_lsb": abs(code - best),
-        "residual_step": residual_step(codes, difference, code),
     }
+
+    # Leave the residual out of a sweep that does not rise through the held code, rather than
+    # fail the run. At ss_cold some of the sweep's operating points fall back to a transient
+    # operating point that ends off regulation, and the output rows of the same run still hold.
+    # A row that asks for the residual then fails for want of it.
+    try:
+        results["residual_step"] = residual_step(codes, difference, code)
+    except MeasureError as error:
+        print(f"measure.py: residual_step left out: {error}", file=sys.stderr)
+    return results
 
 
 BENCHES = {"loop": bench_loop, "kick": bench_kick, "power_up": bench_power_up, "accuracy": bench_accuracy}

@@ -274,6 +274,13 @@ def test_residual_step_garbled_neighbour_fails():
         measure.residual_step(codes, difference, 13)
 
 
+def test_residual_step_neighbour_off_regulation_fails():
+    codes, difference = rising_sweep(18.0, 18)
+    difference[codes == 17] = -0.497
+    with pytest.raises(measure.MeasureError):
+        measure.residual_step(codes, difference, 18)
+
+
 def test_residual_step_short_sweep_fails():
     codes, difference = rising_sweep(13.3, 13)
     keep = codes != 14
@@ -302,6 +309,23 @@ def test_accuracy_bench_reports_the_residual(monkeypatch, tmp_path):
     assert results["code"] == held
     assert results["code_error_lsb"] == 0
     assert results["residual_step"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_accuracy_bench_leaves_out_a_garbled_residual(monkeypatch, tmp_path, capsys):
+    time = np.linspace(0, 640e-6, 641)
+    held = 17
+    bits = [np.full(time.shape, ((held >> k) & 1) * 1.2) for k in range(5)]
+    write(tmp_path / "accuracy.dat", ["time", "v(sup)"] + [f"v(t{k})" for k in range(5)],
+          np.column_stack([time, np.full(time.shape, 1.2)] + bits))
+    codes, _ = rising_sweep(17.4, held)
+    with open(tmp_path / "sweep.dat", "w") as handle:
+        handle.write("code difference\n")
+        for code in codes:
+            handle.write(f"{code:.0f} -0.484\n")
+    results = measure.bench_accuracy(str(tmp_path))
+    assert "residual_step" not in results
+    assert results["code"] == held
+    assert "residual_step left out" in capsys.readouterr().err
 
 
 def test_main_without_run_folder(monkeypatch):
