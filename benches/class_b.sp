@@ -37,6 +37,8 @@ if vdd_c < 0.95
   optran 0 0 0 10u 200u 0
 end
 save v(gate) @n.xdrv.xpush.nsg13_lv_nmos[ids] @n.xdrv.xd.nsg13_lv_pmos[ids] @n.xtr.xod.nsg13_lv_pmos[ids] @n.xtr.xou.nsg13_lv_nmos[ids]
+save v(VOUT) v(s1) v(xea.in_fb) v(xea.in_ref) v(xtr.gu) v(xtr.bu) v(xtr.gd) v(xtr.bd)
+echo "state vout_mv difference_mv s1_mv fall_gate_mv rise_gate_mv" > class_b_state.txt
 
 * Rest currents from no load to 5 mA. Each point starts from the operating point with the
 * path disabled, where its detector gates are held at their bias, and is read 60 us after
@@ -52,6 +54,26 @@ foreach load 1e12 60k 6k 600 120
   meas tran source find @n.xtr.xod.nsg13_lv_pmos[ids] at=62u
   meas tran sink find @n.xtr.xou.nsg13_lv_nmos[ids] at=62u
   meas tran g find v(gate) at=62u
+
+  * the state at the operating point and where the currents are read
+  foreach at 0 62u
+    meas tran state_vout find v(vout) at=$at
+    meas tran state_fb find v(xea.in_fb) at=$at
+    meas tran state_ref find v(xea.in_ref) at=$at
+    meas tran state_s1 find v(s1) at=$at
+    meas tran state_fall find v(xtr.gu) at=$at
+    meas tran state_fall_bias find v(xtr.bu) at=$at
+    meas tran state_rise find v(xtr.gd) at=$at
+    meas tran state_rise_bias find v(xtr.bd) at=$at
+    let vout_mv = 1e3*state_vout
+    let difference_mv = 1e3*(state_fb - state_ref)
+    let s1_mv = 1e3*state_s1
+    let fall_mv = 1e3*(state_fall - state_fall_bias)
+    let rise_mv = 1e3*(state_rise - state_rise_bias)
+    echo "load/$load/at/$at $&vout_mv $&difference_mv $&s1_mv $&fall_mv $&rise_mv" >> class_b_state.txt
+    echo "with $load ohm at $at s: VOUT $&vout_mv mV, input difference $&difference_mv mV, s1 $&s1_mv mV"
+  end
+
   let into_cm = source - sink
   echo "with $load ohm: push path $&push A, gate diode $&diode A, transient path into cm $&into_cm A"
   let push_na = 1e9*abs(push)

@@ -67,7 +67,9 @@ set i17 = $&x
 echo "calibration currents $i16 and $i17 A"
 alter vt0 dc = 0
 
-* regulation at the power-up supply and 1 mA, same codes
+* regulation at the power-up supply and 1 mA, same codes. Only these states and the line and
+* load points below are written out to be checked, as the loop is open in calibration.
+echo "state vout_mv difference_mv s1_mv" > error_budget_state.txt
 alter vcal dc = 0
 alter vaz dc = 0
 alter vcmpen dc = 0
@@ -79,10 +81,20 @@ let x = v(xea.in_fb) - v(xea.in_ref)
 set d16 = $&x
 let x = 5e3*(v(xea.in_ref) - v(VREF))
 set ref_mv = $&x
+let vout_mv = 1e3*v(vout)
+let difference_mv = 1e3*(v(xea.in_fb) - v(xea.in_ref))
+let s1_mv = 1e3*v(s1)
+echo "code16 $&vout_mv $&difference_mv $&s1_mv" >> error_budget_state.txt
+echo "code 10000: VOUT $&vout_mv mV, input difference $&difference_mv mV, s1 $&s1_mv mV"
 alter vt0 dc = $&vh
 op
 let x = v(xea.in_fb) - v(xea.in_ref)
 set d17 = $&x
+let vout_mv = 1e3*v(vout)
+let difference_mv = 1e3*(v(xea.in_fb) - v(xea.in_ref))
+let s1_mv = 1e3*v(s1)
+echo "code17 $&vout_mv $&difference_mv $&s1_mv" >> error_budget_state.txt
+echo "code 10001: VOUT $&vout_mv mV, input difference $&difference_mv mV, s1 $&s1_mv mV"
 alter vt0 dc = 0
 
 * the continuous code that calibration would find, and the input difference left at it
@@ -108,6 +120,11 @@ foreach supply 0.9 1.2
     op
     let e = 5e3*(v(xea.in_fb) - v(xea.in_ref) + $correction)
     echo "error at $supply V with $load ohm: $&e mV"
+    let vout_mv = 1e3*v(vout)
+    let difference_mv = 1e3*(v(xea.in_fb) - v(xea.in_ref))
+    let s1_mv = 1e3*v(s1)
+    echo "supply/$supply/load/$load $&vout_mv $&difference_mv $&s1_mv" >> error_budget_state.txt
+    echo "at $supply V with $load ohm: VOUT $&vout_mv mV, input difference $&difference_mv mV, s1 $&s1_mv mV"
     if e < $worst_lo
       set worst_lo = $&e
     end

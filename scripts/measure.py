@@ -128,6 +128,75 @@ def kick_ratio(time, vout, t_kick, window):
     return np.ptp(vout[late]) / span_early
 
 
+# regulation at an operating point
+
+# The benches hold nominal devices near code 10000, where the input difference in regulation is the
+# systematic offset and the gain error over the load, a few tenths of a millivolt. An unsettled
+# transient operating point at ss_cold left in_ref at 99 mV and VOUT at 562 mV, and one with the
+# detectors on VOUT at 555 mV. 2 mV at the input is 10 mV at the output through the divider.
+REGULATION_DIFFERENCE_MV = 2.0
+REGULATION_OUTPUT_MV = 10.0
+# Nothing carries current through the detectors' gate resistors at rest, so a settled gate sits
+# within microvolts of its bias. The state with a detector on had it 89 mV off.
+DETECTOR_GATE_MV = 5.0
+
+STATE_COLUMNS = ("vout_mv", "difference_mv", "s1_mv")
+DETECTOR_COLUMNS = ("fall_gate_mv", "rise_gate_mv")
+
+
+def read_states(path):
+    """Operating points that a bench wrote: a header, then a name and its numbers on each line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no operating point")
+    header = lines[0]
+    if header[0] != "state" or any(name not in header for name in STATE_COLUMNS):
+        raise MeasureError(f"{path}: header {' '.join(header)} lacks {', '.join(STATE_COLUMNS)}")
+    states = []
+    for line in lines[1:]:
+        if len(line) != len(header):
+            raise MeasureError(f"{path}: state {line[0]} has {len(line) - 1} of {len(header) - 1} values")
+        try:
+            values = {name: float(value) for name, value in zip(header[1:], line[1:])}
+        except ValueError as error:
+            raise MeasureError(f"{path}: state {line[0]}: unreadable number ({error})") from None
+        if not all(np.isfinite(list(values.values()))):
+            raise MeasureError(f"{path}: state {line[0]}: non-finite values")
+        states.append((line[0], values))
+    return states
+
+
+def check_regulation(states, expected=None):
+    """Output error and input difference of largest magnitude over the states, each of which must
+    regulate.
+
+    Every state must have VOUT within REGULATION_OUTPUT_MV of 600 mV, the amplifier's input
+    difference within REGULATION_DIFFERENCE_MV, and any detector gate within DETECTOR_GATE_MV of
+    its bias. expected, where given, lists the state names in the order that the bench writes them.
+    """
+    names = [name for name, _ in states]
+    if expected is not None and names != list(expected):
+        raise MeasureError(f"states {names}, expected {list(expected)}")
+    worst_output, worst_difference = 0.0, 0.0
+    for name, values in states:
+        output = values["vout_mv"] - 600.0
+        difference = values["difference_mv"]
+        print(f"measure.py: {name}: VOUT {values['vout_mv']:.3f} mV, input difference {difference:.4f} mV, "
+              f"s1 {values['s1_mv']:.1f} mV", file=sys.stderr)
+        if abs(output) > REGULATION_OUTPUT_MV or abs(difference) > REGULATION_DIFFERENCE_MV:
+            raise MeasureError(f"{name}: out of regulation (VOUT {values['vout_mv']:.3f} mV, "
+                               f"input difference {difference:.4f} mV)")
+        for gate in DETECTOR_COLUMNS:
+            if gate in values and abs(values[gate]) > DETECTOR_GATE_MV:
+                raise MeasureError(f"{name}: {gate} {values[gate]:.3f} mV off its bias")
+        worst_output = max(worst_output, output, key=abs)
+        worst_difference = max(worst_difference, difference, key=abs)
+    return worst_output, worst_difference
+
+
 # power-up
 
 def rising_edge(time, signal, level):
@@ -182,8 +251,14 @@ def best_code(codes, difference, held):
 
 # benches
 
+# benches/loop.sp: the operating point with the transient path disabled, then the one that each AC
+# run linearises about, with the path enabled
+LOOP_STATES = ("disabled", "outer_voltage", "outer_current", "inner_voltage", "inner_current")
+
+
 def bench_loop(folder):
-    results = {}
+    output, difference = check_regulation(read_states(os.path.join(folder, "loop_state.txt")), LOOP_STATES)
+    results = {"output_error_mv": output, "input_difference_mv": difference}
     for name, label in (("fb", ""), ("s1", "inner_")):
         path_v = os.path.join(folder, f"loop_{name}_v.dat")
         path_i = os.path.join(folder, f"loop_{name}_i.dat")
@@ -201,10 +276,41 @@ def bench_loop(folder):
     return results
 
 
+# benches/kick.sp: the operating point with the transient path disabled, the state with it enabled
+# just before the kick, and the kick itself
+KICK_STATES = ("at_0", "at_29.9u")
+KICK_AT = 30e-6
+
+
 def bench_kick(folder):
+    output, difference = check_regulation(read_states(os.path.join(folder, "kick_state.txt")), KICK_STATES)
     path = os.path.join(folder, "loop_kick.dat")
     kick = read_table(path)
-    return {"kick_ratio": kick_ratio(column(kick, "time", path), column(kick, "v(vout)", path), 20e-6, 20e-6)}
+    ratio = kick_ratio(column(kick, "time", path), column(kick, "v(vout)", path), KICK_AT, 20e-6)
+    return {"output_error_mv": output, "input_difference_mv": difference, "kick_ratio": ratio}
+
+
+# benches/class_b.sp: at each load, the operating point with the transient path disabled and the
+# state 60 us after it is enabled, where the rest currents are read
+CLASS_B_STATES = tuple(f"load/{load}/at/{at}" for load in ("1e12", "60k", "6k", "600", "120") for at in ("0", "62u"))
+
+
+def bench_class_b(folder):
+    path = os.path.join(folder, "class_b_state.txt")
+    output, difference = check_regulation(read_states(path), CLASS_B_STATES)
+    return {"output_error_mv": output, "input_difference_mv": difference}
+
+
+# benches/error_budget.sp: regulation at 1 mA at codes 10000 and 10001, then at both supply ends
+# with no load and 5 mA
+ERROR_BUDGET_STATES = ("code16", "code17") + tuple(
+    f"supply/{supply}/load/{load}" for supply in ("0.9", "1.2") for load in ("1e12", "120"))
+
+
+def bench_error_budget(folder):
+    path = os.path.join(folder, "error_budget_state.txt")
+    output, difference = check_regulation(read_states(path), ERROR_BUDGET_STATES)
+    return {"output_error_mv": output, "input_difference_mv": difference}
 
 
 def bench_power_up(folder):
@@ -245,7 +351,14 @@ def bench_accuracy(folder):
     }
 
 
-BENCHES = {"loop": bench_loop, "kick": bench_kick, "power_up": bench_power_up, "accuracy": bench_accuracy}
+BENCHES = {
+    "loop": bench_loop,
+    "kick": bench_kick,
+    "class_b": bench_class_b,
+    "error_budget": bench_error_budget,
+    "power_up": bench_power_up,
+    "accuracy": bench_accuracy,
+}
 
 
 def main(argv):

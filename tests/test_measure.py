@@ -158,6 +158,108 @@ def test_kick_ratio_needs_a_response():
         measure.kick_ratio(time, np.full(time.shape, 0.6), 20e-6, 20e-6)
 
 
+# regulation
+
+STATE_HEADER = "state vout_mv difference_mv s1_mv fall_gate_mv rise_gate_mv\n"
+
+
+def write_states(path, rows):
+    path.write_text(STATE_HEADER + "".join(" ".join(str(x) for x in row) + "\n" for row in rows))
+    return str(path)
+
+
+def test_regulation_in_band(tmp_path):
+    path = write_states(tmp_path / "s.txt", [("disabled", 601.7, 0.33, 570.3, 0.0002, -0.00001),
+                                             ("enabled", 598.2, -0.35, 570.2, 0.0004, 0.0013)])
+    states = measure.read_states(path)
+    assert [name for name, _ in states] == ["disabled", "enabled"]
+    output, difference = measure.check_regulation(states, ("disabled", "enabled"))
+    assert output == pytest.approx(-1.8)
+    assert difference == pytest.approx(-0.35)
+
+
+@pytest.mark.parametrize("first,second", [(0.2, -0.9), (-0.9, 0.2)])
+def test_regulation_worst_in_either_order(tmp_path, first, second):
+    path = write_states(tmp_path / "s.txt", [("a", 600 + 5 * first, first, 500, 0, 0),
+                                             ("b", 600 + 5 * second, second, 500, 0, 0)])
+    output, difference = measure.check_regulation(measure.read_states(path))
+    assert difference == pytest.approx(-0.9)
+    assert output == pytest.approx(-4.5)
+
+
+@pytest.mark.parametrize("row", [
+    ("unsettled", 562.0, -21.0, 900.0, 0.0, 0.0),    # in_ref at 99 mV
+    ("detector_on", 555.0, -1.5, 899.0, 0.0, 89.0),  # output low and a detector gate 89 mV off
+    ("offset", 611.0, 2.2, 500.0, 0.0, 0.0),          # difference just over 2 mV
+    ("gate_only", 600.5, 0.1, 500.0, -6.0, 0.0),      # regulating, but a gate off its bias
+])
+def test_regulation_fails_out_of_band(tmp_path, row):
+    path = write_states(tmp_path / "s.txt", [("good", 601.0, 0.2, 500.0, 0.0, 0.0), row])
+    with pytest.raises(measure.MeasureError):
+        measure.check_regulation(measure.read_states(path))
+
+
+def test_regulation_without_detector_columns(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("state vout_mv difference_mv s1_mv\ncode16 602.1 0.42 640.0\n")
+    output, difference = measure.check_regulation(measure.read_states(str(path)))
+    assert output == pytest.approx(2.1)
+    assert difference == pytest.approx(0.42)
+
+
+def test_regulation_needs_every_state(tmp_path):
+    path = write_states(tmp_path / "s.txt", [("disabled", 601.7, 0.33, 570.3, 0, 0)])
+    with pytest.raises(measure.MeasureError):
+        measure.check_regulation(measure.read_states(path), measure.LOOP_STATES)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    STATE_HEADER,
+    "name vout_mv difference_mv s1_mv\na 600 0 500\n",
+    STATE_HEADER + "disabled 601.7 0.33 570.3 0.0002\n",
+    STATE_HEADER + "disabled 601.7 abc 570.3 0.0002 0\n",
+    STATE_HEADER + "disabled 601.7 nan 570.3 0.0002 0\n",
+    STATE_HEADER + "enabled\n",
+])
+def test_read_states_garbled(tmp_path, text):
+    path = tmp_path / "s.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_states(str(path))
+
+
+@pytest.mark.parametrize("bench,name,states", [
+    ("loop", "loop_state.txt", measure.LOOP_STATES),
+    ("kick", "kick_state.txt", measure.KICK_STATES),
+    ("class_b", "class_b_state.txt", measure.CLASS_B_STATES),
+    ("error_budget", "error_budget_state.txt", measure.ERROR_BUDGET_STATES),
+])
+def test_bench_fails_out_of_regulation(monkeypatch, tmp_path, capsys, bench, name, states):
+    rows = [(state, 601.0, 0.2, 500.0, 0.0, 0.0) for state in states]
+    rows[-1] = (states[-1], 555.0, -1.5, 899.0, 0.0, 89.0)
+    write_states(tmp_path / name, rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", bench]) == 1
+    assert "out of regulation" in capsys.readouterr().err
+
+
+def test_kick_bench(tmp_path):
+    write_states(tmp_path / "kick_state.txt", [(state, 601.0, 0.2, 500.0, 0.0, 0.0) for state in measure.KICK_STATES])
+    time = np.linspace(0, 90e-6, 9001)
+    t = np.clip(time - measure.KICK_AT, 0, None)
+    vout = 0.6 + 0.01 * np.exp(-t / 5e-6) * np.sin(2 * np.pi * 1e5 * t)
+    write(tmp_path / "loop_kick.dat", ["time", "v(vout)"], np.column_stack([time, vout]))
+    results = measure.bench_kick(str(tmp_path))
+    assert results["kick_ratio"] < 0.01
+    assert results["output_error_mv"] == pytest.approx(1.0)
+
+
+def test_read_states_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_states(str(tmp_path / "none.txt"))
+
+
 # power-up
 
 def power_up(t_ready, t_settle, final=0.6):
@@ -241,5 +343,5 @@ def test_main_without_run_folder(monkeypatch):
 
 def test_main_with_empty_run_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for bench in ("loop", "kick", "power_up", "accuracy"):
+    for bench in ("loop", "kick", "class_b", "error_budget", "power_up", "accuracy"):
         assert measure.main(["measure.py", bench]) == 1
