@@ -361,3 +361,209 @@ tt at no load and 100 pF holds it by 0.5 degrees. There the gate and mirror
 poles sit within a
 factor of three of the inner crossover, and the levers that were tried
 moved one point at the cost of another (see the design failures).
+
+Margins with the transient path enabled
+---------------------------------------
+
+In regulation the transient path runs whenever READY is high, so the loop
+and kick benches hold it enabled. Each finds its operating point with the
+path disabled first, where the detector gates are held at their bias. The
+kick bench then enables the path 2 us into its transient and kicks the
+output 28 us later, about two time constants of the rise detector's gate.
+The loop bench needs the enabled state as the point that each AC run
+linearises about, and ngspice solves that point afresh for every AC run.
+Its enable therefore comes from a 1 Mohm, 100 pF network through a tanh
+shaper, so that it is high at DC and low at the start of a transient. At
+1.0 and 1.2 V the AC runs' operating points are DC solutions, found by gmin
+stepping, with the detector gates at their bias because nothing carries
+current through their resistors. At 0.9 V they are 200 us transient
+operating points in which the enable rises near 70 us, once the loop has
+settled, as READY does after the soft start.
+
+Every bench that starts from an operating point writes the state that it
+uses: VOUT, the input difference v(xea.in_fb) - v(xea.in_ref), s1 and each
+detector gate's offset from its bias. ``scripts/measure.py`` fails the run
+when VOUT lies more than 10 mV from 600 mV, the input difference exceeds
+2 mV, or a detector gate sits more than 5 mV off its bias. A regulating
+loop at code 10000 holds a few tenths of a millivolt at its input, while
+the unsettled states of the past had 21 mV there, or a detector gate 89 mV
+off. Both bounds are needed: a scratch copy of the ss_cold run at 100 pF
+and no load, with a 10 us transient operating point, ended at VOUT
+500.1 mV with only 0.36 mV at the input, because the reference node had not
+settled either, and the check failed it. The loop, kick, class_b and
+error_budget benches carry the check.
+
+The worst figures over the ten load points, with the path enabled
+(``signoff sim ... loop`` and ``... kick`` at each corner, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Outer margin
+     - Inner margin
+     - Kick ratio
+   * - tt
+     - 69.5 deg (100 pF, no load)
+     - 52.1 deg (100 pF, no load)
+     - 7.1e-6 (100 pF, 5 mA)
+   * - ss_cold
+     - 71.7 deg (100 pF, no load)
+     - 58.3 deg (0 pF, 100 uA)
+     - 3.7e-4 (0 pF, 5 mA)
+   * - ff_hot
+     - 72.4 deg (100 pF, no load)
+     - 45.5 deg (0 pF, no load)
+     - 6.4e-5 (100 pF, 5 mA)
+
+Enabling the path costs the inner loop 1 degree at tt and 3.6 degrees at
+ff_hot, both at 0 pF and no load (66.5 against 67.5, and 45.5 against
+49.1). At ff_hot about half a degree of that comes from the path's own
+transconductance at rest (46.0 degrees in a scratch copy of that run with
+the output devices' gates tied off). With the outputs out of the signal
+path, what is left of the path in the loop is its load on VOUT: the
+coupling capacitors, which the hold switches tie to the detector bias while
+the path is disabled, float with the detector gates once it is enabled. The ff_hot point holds the 45 degree
+row by 0.5 degrees. Against the damping rule's 52 degrees, ff_hot at 0 pF
+misses at no load and at 10 uA (50.2 degrees), and tt at 100 pF and no
+load holds it by 0.1 degrees. The kick decays at every corner and load point,
+including 0 pF with no load, where the path could feed itself.
+
+Settled state at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 0.9 V the 200 us transient operating point lands on the 2 ms one at all
+ten load points (loop at ss_cold, extracted core, the same deck with
+``optran 0 0 0 1u 2m 0`` in a scratch configuration). The table gives the
+operating point of the first AC run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - CL
+     - Load
+     - VOUT, 200 us / 2 ms (mV)
+     - Input difference (mV)
+     - s1 (mV)
+     - Outer / inner margin (deg)
+   * - 0 pF
+     - 0
+     - 601.688 / 601.685
+     - 0.3325 / 0.3320
+     - 570.26 / 570.31
+     - 85.03 / 85.02, 72.08 / 72.10
+   * - 0 pF
+     - 10 uA
+     - 601.616 / 601.615
+     - 0.3181 / 0.3181
+     - 525.47 / 525.47
+     - 87.97 / 87.97, 65.94 / 65.95
+   * - 0 pF
+     - 100 uA
+     - 601.532 / 601.532
+     - 0.3015 / 0.3015
+     - 474.43 / 474.43
+     - 88.65 / 88.65, 58.33 / 58.33
+   * - 0 pF
+     - 1 mA
+     - 601.356 / 601.356
+     - 0.2661 / 0.2661
+     - 373.36 / 373.36
+     - 88.39 / 88.39, 60.19 / 60.19
+   * - 0 pF
+     - 5 mA
+     - 599.964 / 599.964
+     - -0.0121 / -0.0121
+     - 197.94 / 197.94
+     - 90.47 / 90.47, 138.67 / 138.67
+   * - 100 pF
+     - 0
+     - 601.688 / 601.685
+     - 0.3325 / 0.3320
+     - 570.26 / 570.31
+     - 71.70 / 71.67, 60.93 / 60.93
+   * - 100 pF
+     - 10 uA
+     - 601.616 / 601.615
+     - 0.3181 / 0.3181
+     - 525.47 / 525.47
+     - 86.50 / 86.50, 75.74 / 75.74
+   * - 100 pF
+     - 100 uA
+     - 601.532 / 601.532
+     - 0.3015 / 0.3015
+     - 474.43 / 474.43
+     - 88.40 / 88.40, 80.69 / 80.69
+   * - 100 pF
+     - 1 mA
+     - 601.356 / 601.356
+     - 0.2661 / 0.2661
+     - 373.36 / 373.36
+     - 88.35 / 88.35, 84.59 / 84.59
+   * - 100 pF
+     - 5 mA
+     - 599.964 / 599.964
+     - -0.0121 / -0.0121
+     - 197.94 / 197.94
+     - 90.45 / 90.45, 141.77 / 141.77
+
+The largest difference is at no load: 3 uV on VOUT, 0.5 uV at the input and
+56 uV on s1, and no margin moves by more than 0.03 degrees.
+
+Inner margin at ss_cold and 5 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inner margins of 138.7 and 141.8 degrees at ss_cold and 5 mA are not a
+better-damped Miller loop. The loop regulates there (VOUT 599.96 mV, input
+difference -0.012 mV), and the phase is not wrapped: it is unwrapped from
+0 degrees at 0.01 Hz, falls to -67 degrees near 3 kHz, returns to about 0
+degrees near 1 MHz, where the Miller capacitor ties s1 to VOUT, and crosses
+unity once. What changes is the driver's region. At 0.9 V, -20 C and 5 mA
+the driver needs about 160 uA, and three devices on the signal path leave
+saturation:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity (0 pF, 5 mA)
+     - tt
+     - ss_cold
+   * - s1
+     - 410 mV
+     - 198 mV
+   * - First stage's NMOS output cascode, drain to source
+     - 178 mV
+     - 21 mV
+   * - Driver transconductor, VDS against VDSAT
+     - 402 / 215 mV
+     - 190 / 229 mV
+   * - Driver mirror output device, VDS against VDSAT
+     - 376 / 266 mV
+     - 175 / 265 mV
+   * - Driver gain, s1 to the pass gate
+     - 0.82
+     - 0.35
+   * - Loop gain at the driver input, DC
+     - 61.9 dB
+     - 30.8 dB
+   * - Loop gain at the driver input, 0.3 to 3 MHz
+     - 9.8 to 9.9 dB
+     - 1.5 to 1.7 dB
+   * - Inner crossover, phase there
+     - 318 MHz, -92 deg
+     - 107 MHz, -41 deg
+
+With the mirror output device and the transconductor in triode, the
+driver's gain falls to less than half, and the Miller loop's gain above the
+outer crossover to about 1.2. It then crosses unity where its phase has
+barely moved from zero, so the margin reads high because the loop has
+almost no gain left, not because its poles are far apart. With 100 pF the
+crossing moves to 13 MHz with the same mid-band gain, and reads 141.8
+degrees. The kick still decays there (3.7e-4 at 0 pF), and the outer loop
+reads 90.5 degrees. The device figures come from operating points of scratch
+copies of the loop deck, and the loop gains from the loop runs above, at
+0 pF and 5 mA at tt and ss_cold (extracted core). s1 at 198 mV also lies below the first stage's output
+range of 0.25 V and up, which the driver's redesign must restore.

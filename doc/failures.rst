@@ -754,3 +754,50 @@ or 19, and read 582.9 to 586.2 mV (Yield record). A stop at 01111 on a
 clearly negative offset points to a wrong first decision in the model's
 comparator or first stage, not to the trim range. Not analysed or mended:
 the record states the model's yield with these failures in it.
+
+Loop and kick benches with the transient path enabled
+-----------------------------------------------------
+
+The loop and kick benches held the transient path disabled (see
+"Operating points at ss_cold with the transient path enabled"), so no bench
+showed the loop stable with the path running, as it does whenever READY is
+high. Enabling it raised the following, each tried on scratch copies of the
+loop deck at 0 pF and no load (extracted core):
+
+1. A transient operating point with the path enabled from its start stops on
+   a step too small, with every node NaN from its first iterations
+   (``set ngdebug``), at ss_cold and at tt. It does so with 4 us and 1 us
+   steps, with the enable tied to VIN, and through 1 kohm. With the cells
+   edited so that only the NMOS holds were off it settled, and with all
+   holds off it failed. Not fixed; the cause inside ngspice is not found.
+2. Continuing from the operating point with the path disabled. A second
+   ``op`` after raising the enable (a transient operating point from that
+   solution) stopped on a step too small at ss_cold. Newton's method alone
+   from the settled solution (``optran 1 0 0 0 200u 0``) diverged to NaN,
+   because its first iteration initialises the junctions afresh. A DC
+   sweep of the enable, each point from the last, settled with 4 us steps
+   (VOUT 601.685 mV, both detector gates within 0.5 uV of their bias), but
+   failed at its first point with 1 us steps, and the AC run after it
+   solves its own operating point afresh in any case.
+3. An enable that rises inside the transient operating point, from an RC
+   network with a tanh shaper in the bench, stopped on a step too small
+   with 4 us steps, and settled with 1 us and 100 ns steps (VOUT 601.688 mV,
+   detector gates within 1 uV of their bias). Kept, with 1 us steps. Each
+   AC run's operating point is written out and must regulate (see the
+   compensation note, "Margins with the transient path enabled").
+
+The kick bench, a transient, enables the path 2 us after its operating
+point as the class_b bench does, and kicks at 30 us instead of 20 us.
+
+Driver out of saturation at ss_cold and 5 mA
+--------------------------------------------
+
+The inner margins of 138.7 and 141.8 degrees at ss_cold and 5 mA (loop at
+ss_cold, extracted core, path enabled) come from a Miller loop with almost
+no gain: the driver's transconductor and mirror output device are in
+triode, the first stage's output cascode has 21 mV across it with s1 at
+198 mV, and the loop gain at the driver input is 30.8 dB at DC and 1.5 dB
+above the outer crossover, against 61.9 and 9.8 dB at tt (compensation
+note, "Inner margin at ss_cold and 5 mA"). The loop regulates there and the
+kick decays. Not fixed: the driver and output stage are to be redesigned,
+and the benches report the figure as it is.
