@@ -330,10 +330,23 @@ extracted core inside the closed loop unless they say schematic.
        prints the lead as ``clock_lead_us``. ``controller_tb`` and
        ``tests/test_controller_cosim.py`` check the 16 edges.
    * - D2
-     - D2_CASE
+     - The search kept the bit under trial while cmp was low, so the held
+       code left the input between zero and one step from its null, always
+       on one side: about -1.5 mV at the output on average, and most of the
+       mean error of the yield record. Over 8 samples at tt the residual
+       read -0.90 to +0.07 of a step.
      - Costs margin
-     - D2_FIX
-     - D2_TEST
+     - One more finger of the DAC's unit mirror is steered into f2 while
+       cal is high and to VSS through a PMOS otherwise: half a step that
+       lowers the code under trial during calibration only and follows the
+       step over the corners (0.500, 0.500 and 0.501 of it at tt, ss_cold
+       and ff_hot, schematic). The residual reads -0.34 to +0.50 over the
+       same 8 samples. The drawn core places the unit in the array's last
+       row (DRC clean, LVS match). The model shifts its code by half a step
+       while cal is high.
+     - ``accuracy`` bench, own row ``search_residual`` (input difference
+       at the held code over that sample's step, within +/-0.6, tt, 8
+       samples); ``code_error``; ``model_match``.
    * - D3
      - D3_CASE
      - Verification can pass falsely
