@@ -258,7 +258,10 @@ Margins in degrees from one ``signoff run`` of this revision's circuits
 (loop bench, amplifier core drawn and extracted, every other block as
 schematic). At ss_cold the operating points came from a 2 ms transient
 from the supplies in that run, and from a 200 us one since (design
-failures). The kick bench decays at every point.
+failures). The kick bench decays at every point. These runs held the
+transient path disabled; the benches now run with it enabled, and the
+figures of that state are in "Margins with the transient path enabled"
+below.
 
 .. list-table::
    :header-rows: 1

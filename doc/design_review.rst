@@ -348,15 +348,37 @@ extracted core inside the closed loop unless they say schematic.
        at the held code over that sample's step, within +/-0.6, tt, 8
        samples); ``code_error``; ``model_match``.
    * - D3
-     - D3_CASE
+     - loop, kick, class_b and error_budget went from an unchecked 200 us
+       transient operating point (ss_cold) straight into AC or a
+       transient. The inner margins at ss_cold and 5 mA read 138.8 and
+       141.8 degrees against 85 to 95 at the other corners, unexplained.
      - Verification can pass falsely
-     - D3_FIX
-     - D3_TEST
+     - Every operating point that these benches use is written out and
+       must regulate: VOUT within 10 mV of 600 mV, the input difference
+       within 2 mV and each detector gate within 5 mV of its bias, or the
+       run fails. The 200 us state lands on the 2 ms one at all ten load
+       points (at most 3 uV on VOUT). The two margins come from a Miller
+       loop with little gain: s1 sits at 198 mV, below the first stage's
+       range, and the driver is in triode (compensation note). The
+       VSS-referred driver of the plan's third revision is the repair, and
+       is listed in ``signoff/pending``.
+     - ``loop``, ``kick``, ``class_b`` and ``error_budget`` with their
+       regulation check; ``tests/test_measure.py``.
    * - D4
-     - D4_CASE
+     - loop and kick held the transient path disabled at every corner,
+       though it runs whenever READY is high, and no row covered the load
+       step at 0 pF.
      - Blocks rows
-     - D4_FIX
-     - D4_TEST
+     - Both benches run with the path enabled after an operating point with
+       it disabled. Worst margins 69.5, 71.7 and 72.4 degrees outer and
+       52.1, 58.3 and 45.5 degrees inner at tt, ss_cold and ff_hot; the
+       kick decays everywhere. The ff_hot inner margin at 0 pF and no load
+       holds its row by 0.5 degrees, which the driver redesign must
+       restore. The 0 pF load step reads 104.7 to 121.7 mV under and 92.9
+       to 133.2 mV over.
+     - ``loop`` and ``kick`` at every corner and ten load points, rows
+       ``phase_margin``, ``inner_phase_margin``, ``kick_decay``;
+       ``load_step`` rows ``undershoot_0pf`` and ``overshoot_0pf``.
    * - D5
      - The divider's 3 sigma read -2.93 to 2.88 mV at the output against
        +/-3 mV on the schematic alone, with nothing left for layout

@@ -842,9 +842,13 @@ core's own sign-off (``signoff run signoff/ea_core.toml``) reports no DRC
 violation, an LVS match of 76 devices and 17 ports, and 45,433 um2, the
 same area as before.
 
-The model's amplifier has no such shift, so its search still ends below the
-null while the transistors end on the nearest code. The model was not
-changed and ``model_match`` was not run after this change.
+The model's amplifier now lowers its code by half a step, half the weight of
+bit 0, while cal is high. On mismatch sample 11 the transistors hold code 16
+and the model 15 at tt and ss_cold, and both 16 at ff_hot, and the
+calibrated outputs differ by 1.88, 1.59 and 0.06 mV (``signoff sim ...
+model_match`` at the three corners, model and extracted core), against
+1.37, 1.99 and 0.29 mV before the shift, when the model held one code above
+the transistors (see "Model calibration one code above the transistors").
 
 Forced sweep off regulation at ss_cold
 --------------------------------------
