@@ -323,7 +323,8 @@ extracted core inside the closed loop unless they say schematic.
        cal and az are high from reset and the first stage settles through
        the synchroniser's periods. READY rises on the 16th edge: at most
        174.2, 180.8 and 170.8 us at tt, ss_cold and ff_hot over the clock's
-       phase (D1_RESULTS).
+       phase, with the output at READY 598.5 to 604.2 mV at 0 and 5 mA
+       (``signoff sim ... power_up`` at the three corners).
      - ``power_up`` bench, rows ``startup_time_phase`` and
        ``output_at_ready_phase`` at three clock delays that put an edge
        about 0.2 us ahead of rst_n at every corner, 0 and 5 mA; the bench

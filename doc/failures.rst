@@ -767,7 +767,8 @@ the synchroniser's two periods. READY rises on the 16th edge. Over three
 clock delays that put an edge 0.17 to 0.19 us ahead of rst_n at each corner,
 or just after it, the start-up time reads at most 174.2, 180.8 and 170.8 us
 at tt, ss_cold and ff_hot, at 0 and 5 mA (``signoff sim ... power_up``, all
-three corners, extracted core, before the half-step shift was added).
+three corners, extracted core, before the half-step shift was added, and the
+same again after it).
 
 In that run the ss_cold case at 5 mA with the clock delayed 0.8 us stopped on
 a time step too small at 6.8 us, during the supply ramp and before any
