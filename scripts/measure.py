@@ -13,18 +13,24 @@ class MeasureError(RuntimeError):
     pass
 
 
+def split_lines(path, least, empty):
+    """Words of each non-blank line of a file that must hold at least that many lines."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < least:
+        raise MeasureError(f"{path}: {empty}")
+    return lines
+
+
 def read_table(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     A vector that appears in two neighbouring columns under one name is
     complex (real, imaginary).
     """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no data")
+    lines = split_lines(path, 3, "no data")
     names = [name.lower() for name in lines[0]]
     try:
         rows = np.array([[float(x) for x in line] for line in lines[1:]])
@@ -146,12 +152,7 @@ DETECTOR_COLUMNS = ("fall_gate_mv", "rise_gate_mv")
 
 def read_states(path):
     """Operating points that a bench wrote: a header, then a name and its numbers on each line."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no operating point")
+    lines = split_lines(path, 2, "no operating point")
     header = lines[0]
     if header[0] != "state" or any(name not in header for name in STATE_COLUMNS):
         raise MeasureError(f"{path}: header {' '.join(header)} lacks {', '.join(STATE_COLUMNS)}")

@@ -415,17 +415,22 @@ def test_residual_step_unequal_columns_fail():
         measure.residual_step(codes, difference[:-1], 13)
 
 
-def test_accuracy_bench_reports_the_residual(monkeypatch, tmp_path):
+def accuracy_run(folder, held, codes, difference):
+    """An accuracy run that holds one code at 1.2 V, with its forced sweep."""
     time = np.linspace(0, 640e-6, 641)
-    held = 17
     bits = [np.full(time.shape, ((held >> k) & 1) * 1.2) for k in range(5)]
-    write(tmp_path / "accuracy.dat", ["time", "v(sup)"] + [f"v(t{k})" for k in range(5)],
+    write(folder / "accuracy.dat", ["time", "v(sup)"] + [f"v(t{k})" for k in range(5)],
           np.column_stack([time, np.full(time.shape, 1.2)] + bits))
-    codes, difference = rising_sweep(17.4, held)
-    with open(tmp_path / "sweep.dat", "w") as handle:
+    with open(folder / "sweep.dat", "w") as handle:
         handle.write("code difference\n")
         for code, value in zip(codes, difference):
             handle.write(f"{code:.0f} {value:.6e}\n")
+
+
+def test_accuracy_bench_reports_the_residual(monkeypatch, tmp_path):
+    held = 17
+    codes, difference = rising_sweep(17.4, held)
+    accuracy_run(tmp_path, held, codes, difference)
     results = measure.bench_accuracy(str(tmp_path))
     assert results["code"] == held
     assert results["code_error_lsb"] == 0
@@ -433,16 +438,9 @@ def test_accuracy_bench_reports_the_residual(monkeypatch, tmp_path):
 
 
 def test_accuracy_bench_leaves_out_a_garbled_residual(monkeypatch, tmp_path, capsys):
-    time = np.linspace(0, 640e-6, 641)
     held = 17
-    bits = [np.full(time.shape, ((held >> k) & 1) * 1.2) for k in range(5)]
-    write(tmp_path / "accuracy.dat", ["time", "v(sup)"] + [f"v(t{k})" for k in range(5)],
-          np.column_stack([time, np.full(time.shape, 1.2)] + bits))
     codes, _ = rising_sweep(17.4, held)
-    with open(tmp_path / "sweep.dat", "w") as handle:
-        handle.write("code difference\n")
-        for code in codes:
-            handle.write(f"{code:.0f} -0.484\n")
+    accuracy_run(tmp_path, held, codes, np.full(len(codes), -0.484))
     results = measure.bench_accuracy(str(tmp_path))
     assert "residual_step" not in results
     assert results["code"] == held
