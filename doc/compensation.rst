@@ -428,7 +428,10 @@ the output devices' gates tied off). With the outputs out of the signal
 path, what is left of the path in the loop is its load on VOUT: the
 coupling capacitors, which the hold switches tie to the detector bias while
 the path is disabled, float with the detector gates once it is enabled. The ff_hot point holds the 45 degree
-row by 0.5 degrees. Against the damping rule's 52 degrees, ff_hot at 0 pF
+row by 0.5 degrees in these runs, made before the divider's larger units
+and the trim DAC's half-step unit were added. In the CI run on commit
+d9ec469 it reads 47.8 degrees, with 52.2 and 58.1 degrees at tt and
+ss_cold. The cause of the difference was not analysed. Against the damping rule's 52 degrees, ff_hot at 0 pF
 misses at no load and at 10 uA (50.2 degrees), and tt at 100 pF and no
 load holds it by 0.1 degrees. The kick decays at every corner and load point,
 including 0 pF with no load, where the path could feed itself.

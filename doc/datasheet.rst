@@ -93,8 +93,8 @@ Every start runs a new search.
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of the CI run named in the README
-(Results): tt is 1.0 V and 27 C, ss_cold 0.9 V and -20 C, ff_hot 1.2 V and
+The figures come from the sign-off run of the CI run on commit d9ec469,
+which the README's Results name: tt is 1.0 V and 27 C, ss_cold 0.9 V and -20 C, ff_hot 1.2 V and
 85 C, each with the passives' worst corner. "Extracted" means the drawn
 core from its extraction (capacitance only) and every other block as
 schematic; "model" means the Verilog-A model fitted at that corner.
@@ -112,63 +112,85 @@ schematic; "model" means the Verilog-A model fitted at that corner.
    * - Output after calibration
      - 0.9 to 1.2 V, 0 to 5 mA, 8 mismatch samples
      - 585 to 615 mV
-     - 596.5 to 601.8 mV
-     - 594.2 to 601.0 mV
-     - 596.3 to 605.6 mV
+     - 598.0 to 602.7 mV
+     - 596.6 to 602.7 mV
+     - 597.6 to 606.1 mV
+     - accuracy, extracted
+   * - Held code against the null
+     - input difference over the step, 8 samples
+     - within +/-0.6
+     - -0.34 to 0.50
+     -
+     -
      - accuracy, extracted
    * - Start-up time
-     - 10 us supply ramp to output within 1%
+     - 10 us supply ramp to output within 1%, worst clock phase, 0 and
+       5 mA
      - at most 200 us
-     - 185 us
-     - 195 us
-     - 185 us
+     - 174.2 us
+     - 180.8 us
+     - 170.8 us
      - power_up, extracted
    * - Output peak after enable
      - 0 and 100 pF, no load
      - at most 660 mV
-     - 599.1 mV
-     - 598.7 mV
+     - 602.0 mV
+     - 601.8 mV
      - 604.6 mV
      - power_up, extracted
    * - Line regulation
      - 1 mA
      - at most 15 mV/V
-     - 1.13 mV/V
-     - 1.05 mV/V
+     - 0.03 mV/V
+     - 0.20 mV/V
      - 2.76 mV/V
      - line, extracted
    * - Undershoot
      - 0.1 to 5 mA in 2 us, 100 pF
      - at most 150 mV
-     - 104.6 mV
-     - 121.4 mV
+     - 104.7 mV
+     - 121.6 mV
      - 88.6 mV
+     - load_step, extracted
+   * - Undershoot, no load capacitor
+     - 0.1 to 5 mA in 2 us, 0 pF
+     - at most 150 mV
+     - 104.8 mV
+     - 121.9 mV
+     - 88.7 mV
      - load_step, extracted
    * - Overshoot
      - 5 to 0.1 mA in 2 us, 100 pF
      - at most 150 mV
-     - 105.9 mV
-     - 86.4 mV
+     - 106.1 mV
+     - 86.6 mV
      - 125.1 mV
      - load_step, extracted
+   * - Overshoot, no load capacitor
+     - 5 to 0.1 mA in 2 us, 0 pF
+     - at most 150 mV
+     - 113.4 mV
+     - 93.1 mV
+     - 133.4 mV
+     - load_step, extracted
    * - Loop phase margin
-     - 0 to 5 mA, 0 and 100 pF
+     - 0 to 5 mA, 0 and 100 pF, transient path enabled
      - at least 40 deg
      - 69.2 deg
      - 71.5 deg
-     - 67.8 deg
+     - 72.3 deg
      - loop, extracted
    * - Inner (Miller) loop margin
-     - 0 to 5 mA, 0 and 100 pF
+     - 0 to 5 mA, 0 and 100 pF, transient path enabled
      - at least 45 deg
-     - 52.5 deg
-     - 58.6 deg
-     - 49.0 deg
+     - 52.2 deg
+     - 58.1 deg
+     - 47.8 deg
      - loop, extracted
    * - Quiescent current, analog
      - 1.0 V, no load
      - at most 16 uA
-     - 4.76 uA
+     - 4.78 uA
      -
      -
      - quiescent, extracted
@@ -190,7 +212,7 @@ schematic; "model" means the Verilog-A model fitted at that corner.
      -
      - at most 0.7 mV
      - 0.604 mV
-     - 0.643 mV
+     - 0.644 mV
      - 0.554 mV
      - trim, extracted
    * - Trim span, each side
@@ -203,16 +225,23 @@ schematic; "model" means the Verilog-A model fitted at that corner.
    * - Untrimmed offset over trim span
      - 3 sigma, 200 samples
      - within +/-0.75
-     - -0.26 to 0.26
-     - -0.24 to 0.23
-     - -0.31 to 0.29
+     - -0.27 to 0.27
+     - -0.25 to 0.24
+     - -0.31 to 0.31
      - offset, extracted
+   * - Divider ratio error at the output
+     - 3 sigma, 200 samples
+     - within +/-3 mV
+     - -1.94 to 1.91 mV
+     - -1.94 to 1.91 mV
+     - -1.94 to 1.91 mV
+     - divider, schematic
    * - Model against transistors
      - calibrated output, 1 mA, mismatch sample 11
      - at most 5 mV
-     - 1.37 mV
-     - 1.99 mV
-     - 0.29 mV
+     - 1.88 mV
+     - 1.59 mV
+     - 0.06 mV
      - model_match, model and extracted
 
 The quiescent current is that of the analog blocks, since the controller
@@ -234,8 +263,11 @@ Trim
 
 The trim DAC steers a current of VREF over an rhigh resistor into one side
 of the folding node, so its step follows VREF and not the temperature. The
-code moves the output monotonically, and the search holds the code nearest
-to zero input difference.
+code moves the output monotonically. One unit of the DAC, half a step, is
+steered into the first stage while the search runs and nowhere after it, so
+the search holds the code nearest to zero input difference: the residual at
+the held code reads -0.34 to 0.50 of a step over 8 samples at tt (accuracy,
+extracted), where without the shift it lay between -1 and 0.
 
 .. image:: trim_transfer_tt.png
    :alt: Output against trim code at tt
@@ -244,7 +276,9 @@ Offset and output error before and after trim
 ---------------------------------------------
 
 The Verilog-A model, fitted to the blocks' spread at each corner, was
-calibrated 10,002 times (Yield record in ``doc/``). Before trim the output
+calibrated 10,002 times (Yield record in ``doc/``), before the search's
+half-step shift was added, so its outputs sit about half a step low. The
+record has not been run again since. Before trim the output
 error has a sigma of about 4 mV and reaches 18.5 mV. After trim its sigma
 is about 2 mV at the calibration supply, with the model's outputs about
 2.5 mV low on average, and 9,997 samples stay within 585 to 615 mV over

@@ -371,12 +371,12 @@ extracted core inside the closed loop unless they say schematic.
        step at 0 pF.
      - Blocks rows
      - Both benches run with the path enabled after an operating point with
-       it disabled. Worst margins 69.5, 71.7 and 72.4 degrees outer and
-       52.1, 58.3 and 45.5 degrees inner at tt, ss_cold and ff_hot; the
-       kick decays everywhere. The ff_hot inner margin at 0 pF and no load
-       holds its row by 0.5 degrees, which the driver redesign must
-       restore. The 0 pF load step reads 104.7 to 121.7 mV under and 92.9
-       to 133.2 mV over.
+       it disabled. Worst margins 69.2, 71.5 and 72.3 degrees outer and
+       52.2, 58.1 and 47.8 degrees inner at tt, ss_cold and ff_hot; the
+       kick decays everywhere (CI run on d9ec469). The ff_hot inner margin
+       at 0 pF and no load holds its row by under 3 degrees, which the
+       driver redesign must restore. The 0 pF load step reads 88.7 to
+       121.9 mV under and 93.1 to 133.4 mV over.
      - ``loop`` and ``kick`` at every corner and ten load points, rows
        ``phase_margin``, ``inner_phase_margin``, ``kick_decay``;
        ``load_step`` rows ``undershoot_0pf`` and ``overshoot_0pf``.

@@ -913,3 +913,16 @@ above the outer crossover, against 61.9 and 9.8 dB at tt (compensation
 note, "Inner margin at ss_cold and 5 mA"). The loop regulates there and the
 kick decays. Not fixed: the driver and output stage are to be redesigned,
 and the benches report the figure as it is.
+
+Make targets on a fresh clone
+-----------------------------
+
+On a clean clone with an empty HOME, ``make power-up-plot`` stopped because
+it did not draw the layout whose extraction the bench simulates, and
+``make test`` ran only where numpy, matplotlib and pytest were already
+installed, as ``.ci/run`` installed them by itself. Every target now
+depends on what it uses, and the scripts run in a virtual environment under
+``build/venv`` that the targets install on first use. Both commands passed
+on a clean clone with an empty HOME (``make test``: 48 tests; ``make
+power-up-plot SIM_FLAGS="-j 3"``: the plot written), and ``.ci/run`` now runs
+``make test`` and the sign-off in that environment.

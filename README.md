@@ -64,46 +64,60 @@ of soft start).
 
 ## Results
 
-Figures from the `signoff run signoff/meridian_trim.toml` of a CI run
-(`.ci/run` in a clean clone with an empty HOME, 980 s of rows on 8 cores,
-which ended SIGNOFF PASS), with 100 pF unless stated. "Extracted" means that the drawn core was simulated from its
-extraction (capacitance only) inside the loop, with every other block as
-schematic. The rows that miss, and why, are in `signoff/pending`, which CI
-prints.
+Figures from the `signoff run signoff/meridian_trim.toml` of the CI run on
+commit d9ec469 (`.ci/run` in a clean clone with an empty HOME, 1199 s of
+rows on 8 cores, which ended SIGNOFF PASS with 37 of 37 rows and 4 of 4
+faults), with 100 pF unless stated. "Extracted" means that the drawn core
+was simulated from its extraction (capacitance only) inside the loop, with
+every other block as schematic. What is not built yet, and why, is in
+`signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Output after start-up (regulates) | 585 to 615 mV | 598.4 mV | 598.2 mV | 601.4 mV | power_up, extracted |
-| Start-up time, later of READY and output within 1% | at most 200 us | 185.0 us | 195.0 us | 185.0 us | power_up, extracted |
-| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 599.1 mV | 598.7 mV | 604.6 mV | power_up, extracted |
-| Output when READY rises, 0 and 5 mA | 594 to 606 mV (own row) | 598.0 to 599.0 mV | 595.4 to 598.6 mV | 600.5 to 604.2 mV | power_up, extracted |
-| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 598.4 mV | 598.2 mV | 598.9 mV | power_up_slow, extracted |
-| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 596.5 to 601.8 mV | 594.2 to 601.0 mV | 596.3 to 605.6 mV | accuracy, extracted |
+| Output after start-up (regulates) | 585 to 615 mV | 601.4 mV | 601.4 mV | 601.4 mV | power_up, extracted |
+| Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | 175.0 us | 165.0 us | power_up, extracted |
+| Start-up time over the clock's phase, 0 and 5 mA | at most 200 us (own row) | 170.8 to 174.2 us | 171.2 to 180.8 us | 161.2 to 170.8 us | power_up at three clock delays, extracted |
+| Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 602.0 mV | 601.8 mV | 604.6 mV | power_up, extracted |
+| Output when READY rises, 0 and 5 mA, four clock phases | 594 to 606 mV (own rows) | 601.0 to 601.9 mV | 598.5 to 601.7 mV | 600.5 to 604.2 mV | power_up, extracted |
+| Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 601.4 mV | 601.4 mV | 601.4 mV | power_up_slow, extracted |
+| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 598.0 to 602.7 mV | 596.6 to 602.7 mV | 597.6 to 606.1 mV | accuracy, extracted |
 | Held code against the best forced code, 8 samples | at most 1 LSB (own row, tt) | 0 to 1 | | | accuracy, extracted |
-| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 116.2 to 126.2 mV | 108.7 to 137.8 mV | 97.0 to 114.8 mV | accuracy, extracted |
-| Line regulation at 1 mA | at most 15 mV/V | 1.13 mV/V | 1.05 mV/V | 2.76 mV/V | line, extracted |
-| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 104.6 mV | 121.4 mV | 88.6 mV | load_step, extracted |
-| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 105.9 mV | 86.4 mV | 125.1 mV | load_step, extracted |
-| Loop phase margin, ten load points | at least 40 deg | 69.2 deg | 71.5 deg | 67.8 deg | loop, extracted |
-| Inner (Miller) loop margin, ten load points | at least 45 deg (own row) | 52.5 deg | 58.6 deg | 49.0 deg | loop, extracted |
-| Ringing after a current kick, late against early | at most 0.5 (own row) | 6.8e-6 | 3.7e-4 | 1.3e-6 | kick, extracted |
+| Input difference at the held code over that sample's step, 8 samples | within +/-0.6 (own row, tt) | -0.34 to 0.50 | | | accuracy, extracted |
+| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 110.7 to 134.0 mV | 104.4 to 128.4 mV | 93.7 to 119.6 mV | accuracy, extracted |
+| Line regulation at 1 mA | at most 15 mV/V | 0.03 mV/V | 0.20 mV/V | 2.76 mV/V | line, extracted |
+| Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 104.7 mV | 121.6 mV | 88.6 mV | load_step, extracted |
+| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 106.1 mV | 86.6 mV | 125.1 mV | load_step, extracted |
+| Undershoot at 0 pF | at most 150 mV (own row) | 104.8 mV | 121.9 mV | 88.7 mV | load_step, extracted |
+| Overshoot at 0 pF | at most 150 mV (own row) | 113.4 mV | 93.1 mV | 133.4 mV | load_step, extracted |
+| Loop phase margin, ten load points, transient path enabled | at least 40 deg | 69.2 deg | 71.5 deg | 72.3 deg | loop, extracted |
+| Inner (Miller) loop margin, ten load points, transient path enabled | at least 45 deg (own row) | 52.2 deg | 58.1 deg | 47.8 deg | loop, extracted |
+| Ringing after a current kick, late against early, transient path enabled | at most 0.5 (own row) | 7.2e-6 | 3.6e-4 | 6.4e-5 | kick, extracted |
 | Bias current after 10 us and 1 ms ramps | at least 95% | 100% | 100% | 100% | bias_start, schematic |
-| Quiescent current, 1.0 V, no load, analog blocks | at most 16 uA (stretch 8 uA) | 4.76 uA, and 0.28 uA for the controller | | | quiescent, extracted; controller from the flow's power report (100 kHz, 1.2 V typical Liberty) |
+| Quiescent current, 1.0 V, no load, analog blocks | at most 16 uA (stretch 8 uA) | 4.78 uA, and 0.28 uA for the controller | | | quiescent, extracted; controller from the flow's power report (100 kHz, 1.2 V typical Liberty) |
 | Output drift, -20 to 85 C, code fixed (stretch) | at most 0.5% | 0.084% | 0.040% | 0.078% | drift, extracted |
-| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.604 mV | 0.643 mV | 0.554 mV | trim, extracted |
+| Trim step at the amplifier input | at most 0.7 mV (own row) | 0.604 mV | 0.644 mV | 0.554 mV | trim, extracted |
 | Trim span each side | at least 7.7 mV (own row) | 9.27 mV | 9.82 mV | 8.37 mV | trim, extracted |
 | Comparator decisions at a quarter step | all four right (own row) | right | right | right | trim, extracted |
-| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.26 to 0.26 | -0.24 to 0.23 | -0.31 to 0.29 | offset, extracted |
-| Divider ratio error at the output, 3 sigma of 200 samples | within +/-3 mV (own row) | -2.92 to 2.88 mV | -2.93 to 2.88 mV | -2.93 to 2.88 mV | divider, schematic |
+| Untrimmed offset over trim span, 3 sigma of 200 samples | within +/-0.75 (own row) | -0.27 to 0.27 | -0.25 to 0.24 | -0.31 to 0.31 | offset, extracted |
+| Divider ratio error at the output, 3 sigma of 200 samples | within +/-3 mV (own row) | -1.94 to 1.91 mV | -1.94 to 1.91 mV | -1.94 to 1.91 mV | divider, schematic |
 | Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.4 nA | class_b, extracted |
 | Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.4 uA | 104.2 uA | class_b, extracted |
 | Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.46 nA | class_b, extracted |
-| Model against transistors, calibrated output, 1 mA, mismatch sample 11 | at most 5 mV | 1.37 mV | 1.99 mV | 0.29 mV | model_match, model and extracted |
-| Calibrated output of the model, same sample | 585 to 615 mV (own row) | 600.0 mV | 600.3 mV | 599.0 mV | model_match, model |
-| Calibration yield, 3,334 samples a corner, 0.9 to 1.2 V and 0 to 5 mA | 585 to 615 mV | 100% | 99.85% | 100% | make yield, model; 99.95% in all, at least 99.895% at 95% confidence (Yield record) |
+| Model against transistors, calibrated output, 1 mA, mismatch sample 11 | at most 5 mV | 1.88 mV | 1.59 mV | 0.06 mV | model_match, model and extracted |
+| Calibrated output of the model, same sample | 585 to 615 mV (own row) | 599.5 mV | 599.8 mV | 601.7 mV | model_match, model |
+| Calibration yield, 3,334 samples a corner, 0.9 to 1.2 V and 0 to 5 mA | 585 to 615 mV | 100% | 99.85% | 100% | make yield, model, before the half-step shift; 99.95% in all, at least 99.895% at 95% confidence (Yield record) |
 | Controller testbench, failed checks and unknown outputs after reset | 0 and 0 | 0 and 0 | | | controller_tb, RTL in Icarus |
 | Controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2998.9 and 0.125 ns | | | controller_flow, routed |
 | Controller routing and antenna violations | 0 | 0 | | | controller_flow, routed |
+
+The inner loop's 47.8 degrees at ff_hot (0 pF, no load) holds its row by
+less than 3 degrees, and at ss_cold and 5 mA the driver runs in triode with
+s1 below the first stage's range (Compensation, "Inner margin at ss_cold
+and 5 mA"). Both belong to the driver, which is listed in
+`signoff/pending` for its redesign. The loop and kick benches enable the
+transient path after an operating point with it disabled, and every bench
+that starts from an operating point fails its run unless that point
+regulates (Compensation, "Margins with the transient path enabled").
 
 The `error_budget` bench breaks the output error down at each corner
 (Design review, C6). The drawn core alone, in `signoff/ea_core.toml`, is
@@ -217,21 +231,20 @@ The project needs the sign-off command `signoff`, which runs every bench at
 every corner of `signoff/meridian_trim.limits.toml` (a copy of the
 specification's locked limits) and holds each figure to its limit. Only a
 last line of SIGNOFF PASS is signed off, and both configurations end with
-it. Any item not met would stand in `signoff/pending` with its figure and
-reason, and the list is empty. CI (`.ci/run`) builds the controller and the
-model from source, draws the amplifier core (`make layout`), runs
-`make test`, then `signoff run` on each configuration
-(`signoff/meridian_trim.toml` and `signoff/ea_core.toml`), and prints the
-pending list.
+it. Any row not met would stand in `signoff/pending` with its figure and
+reason. The list holds no row of the sign-off today, and names the parts
+of the plan's third revision that are not built yet (the VSS-referred
+driver and its supply-rejection benches). CI (`.ci/run`) builds the
+controller and the model from source, draws the amplifier core
+(`make layout`), runs `make test`, then `signoff run` on each configuration
+(`signoff/meridian_trim.toml` and `signoff/ea_core.toml`) in the same Python
+environment, and prints the pending list.
 
-`signoff run --release` on both configurations, in a clean clone beside a
-read-only copy of the specification's lock and with an empty HOME, ended
-SIGNOFF PASS for each (ea_core: lock, DRC, LVS, PEX, spec and faults;
-meridian_trim: lock, 32 of 32 spec items and 4 of 4 faults), in 1440 s.
-That run was on the commit before the controller benches shared their
-output names and the model match its control sections, two changes that
-leave every figure as it was (`controller_tb`, the ready fault and
-`model_match` at tt rerun by hand).
+The CI run on commit d9ec469, in a clean clone beside a read-only copy of
+the specification's lock and with an empty HOME, ended SIGNOFF PASS for
+each configuration (ea_core: lock, DRC, LVS, PEX, spec and faults;
+meridian_trim: lock, 37 of 37 spec items and 4 of 4 faults). `signoff run
+--release` was not run on this revision.
 
 Five planted faults, each a patch applied to a copy whose first lines say
 that it is a deliberate test bug, check that the checks can fail:
@@ -246,32 +259,31 @@ that it is a deliberate test bug, check that the checks can fail:
 
 ## Simulation time
 
-Time of each bench in that CI run, from the start of each run's deck to its
-log's last write (extracted core, one ngspice thread a run, eight runs at a
-time). The error_budget and trim_transfer benches are not in the sign-off
-run, as no row reads them.
+Run time of each bench in that CI run, summed over its runs, each from its
+start to its log's last write (extracted core, one ngspice thread a run,
+eight runs at a time). The error_budget and trim_transfer benches are not in
+the sign-off run, as no row reads them.
 
 | Bench | tt | ss_cold | ff_hot | All corners |
 |---|---|---|---|---|
-| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 725 s | 8 runs, 1201 s | 8 runs, 626 s | 2552 s |
-| bias_start | 2 runs, 4 s | 2 runs, 4 s | 2 runs, 4 s | 12 s |
-| class_b (five 62 us transients) | 1 run, 24 s | 1 run, 30 s | 1 run, 23 s | 77 s |
-| controller_flow (OpenROAD, two threads) | 1 run, 69 s | - | - | 69 s |
+| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 733 s | 8 runs, 1313 s | 8 runs, 716 s | 2763 s |
+| bias_start | 2 runs, 5 s | 2 runs, 5 s | 2 runs, 5 s | 14 s |
+| class_b (five 62 us transients) | 1 run, 25 s | 1 run, 29 s | 1 run, 23 s | 76 s |
+| controller_flow (OpenROAD, two threads) | 1 run, 64 s | - | - | 64 s |
 | controller_tb (Icarus) | 1 run, 1 s | - | - | 1 s |
-| divider | 200 runs, 35 s | 200 runs, 35 s | 200 runs, 35 s | 106 s |
-| drift (9 operating points, two temperature sweeps) | 1 run, 18 s | 1 run, 56 s | 1 run, 15 s | 89 s |
-| kick | 10 runs, 215 s | 10 runs, 223 s | 10 runs, 211 s | 650 s |
-| line | 1 run, 48 s | 1 run, 51 s | 1 run, 49 s | 148 s |
-| load_step | 1 run, 58 s | 1 run, 59 s | 1 run, 55 s | 172 s |
-| loop (four AC sweeps) | 10 runs, 102 s | 10 runs, 135 s | 10 runs, 91 s | 327 s |
-| model_match (block fits, regulator and model) | 1 run, 57 s | 1 run, 59 s | 1 run, 52 s | 168 s |
-| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 603 s | 200 runs, 992 s | 200 runs, 511 s | 2105 s |
-| power_up (260 us with calibration) | 5 runs, 203 s | 5 runs, 202 s | 5 runs, 194 s | 598 s |
-| power_up_slow (1.3 ms ramp and calibration) | 1 run, 81 s | 1 run, 77 s | 1 run, 86 s | 244 s |
-| quiescent | 1 run, 44 s | - | - | 44 s |
-| trim | 1 run, 56 s | 1 run, 115 s | 1 run, 51 s | 223 s |
+| divider | 200 runs, 33 s | 200 runs, 35 s | 200 runs, 33 s | 101 s |
+| drift (9 operating points, two temperature sweeps) | 1 run, 24 s | 1 run, 61 s | 1 run, 16 s | 101 s |
+| kick (path enabled at 2 us, kick at 30 us) | 10 runs, 250 s | 10 runs, 256 s | 10 runs, 264 s | 770 s |
+| line | 1 run, 49 s | 1 run, 49 s | 1 run, 53 s | 151 s |
+| load_step (100 and 0 pF) | 2 runs, 126 s | 2 runs, 125 s | 2 runs, 120 s | 371 s |
+| loop (four AC sweeps, path enabled) | 10 runs, 143 s | 10 runs, 163 s | 10 runs, 105 s | 411 s |
+| model_match (block fits, regulator and model) | 1 run, 65 s | 1 run, 64 s | 1 run, 57 s | 185 s |
+| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 610 s | 200 runs, 1012 s | 200 runs, 489 s | 2111 s |
+| power_up (260 us with calibration, four clock phases) | 11 runs, 583 s | 11 runs, 594 s | 11 runs, 564 s | 1741 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 run, 76 s | 1 run, 85 s | 1 run, 86 s | 247 s |
+| quiescent | 1 run, 49 s | - | - | 49 s |
+| trim | 1 run, 50 s | 1 run, 103 s | 1 run, 53 s | 205 s |
 
-The whole CI run took 1442 s: the build and tests, 61 s for
-`signoff/ea_core.toml`, and 1359 s for `signoff/meridian_trim.toml`, of
-which 379 s were the planted faults. The yield record ran beside it at the
-lowest scheduling priority.
+The whole CI run took 1647 s: the build and tests, 58 s for
+`signoff/ea_core.toml`, and 1548 s for `signoff/meridian_trim.toml`, of
+which 348 s were the planted faults.
