@@ -53,6 +53,16 @@ xod cm xd VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * pushes the Miller plate up
 xed xd en VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
+* sink from VOUT twice what the plate receives
+xok ok xd VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a copy of xod, off with it while en is low
+xnk ok ok VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsk vout ok VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.4p ad=0.4p ps=3.4u pd=3.4u
+* 1:2. With no load and no load capacitor the Miller capacitor is most of VOUT's capacitance,
+* so a push on cm alone lifts VOUT with it and the rise detector answers its own push. Taking
+* twice the push out of VOUT leaves the two plates with a net loss of charge, so VOUT falls
+* while cm rises. Minimum length for speed, as xod.
+
 * wire loads
 xw1 gu VSS cparasitic c=3f
 xw2 gd VSS cparasitic c=3f
@@ -60,4 +70,5 @@ xw3 xu VSS cparasitic c=2f
 xw4 xd VSS cparasitic c=2f
 xw5 bu VSS cparasitic c=2f
 xw6 bd VSS cparasitic c=2f
+xw7 ok VSS cparasitic c=2f
 .ends transient
