@@ -244,12 +244,23 @@ READY without the hold, the soft start left the rise detector's gate 22 mV
 above its bias at ss_cold, the path switched on when READY rose, and with
 0 pF the output jumped to 855 mV (power_up at ss_cold, schematic).
 
-With 0 pF and no load, a push on cm moves VOUT the same way through the
-Miller capacitor, so the path feeds itself until the high-pass corner
-ends it. A 5 mA to zero step with 0 pF, outside the specification's 0.1 to
-5 mA steps, gives 350 to 390 mV of overshoot with the path and 390 to
-490 mV without it (load steps run from a scratch deck during the design, not kept in the project, schematic), so the
-path leaves that case no worse.
+With 0 pF and no load the Miller capacitor is most of VOUT's capacitance,
+so a current into cm alone moves VOUT the same way, and the rise detector,
+whose gate follows VOUT, would answer its own push until its high-pass
+corner ended it. The rise side therefore mirrors its push once more, 1:2,
+into an NMOS that sinks from VOUT. VOUT loses twice what cm receives, so
+the two plates together lose charge, VOUT falls while cm rises, and the
+push acts only through the driver, turning the pass device off. The sink is
+off with the push device while the path is disabled. At rest it carries
+about twice the push device's off leakage, as it mirrors a copy of that
+device (from the mirror ratio, not measured on its own; the quiescent row
+at tt reads 4.78 uA). The fall side has no such copy. In the release bench,
+which drops 5 mA to no load in 2 us at 0 pF and 1.2 V after calibration at
+0.9 V (row ``release_no_load``, ss_cold, 10 samples), the output settles at
+597.4 to 602.3 mV after a peak of 756 to 810 mV. Runs of the same bench at
+tt and ff_hot, 10 samples each and no row, read 598.8 to 603.4 and 601.8 to
+607.6 mV, with peaks of 780 to 835 and 799 to 865 mV (``signoff sim ...
+release`` at each corner, extracted core).
 
 Measured margins
 ----------------
@@ -430,11 +441,11 @@ coupling capacitors, which the hold switches tie to the detector bias while
 the path is disabled, float with the detector gates once it is enabled. The ff_hot point holds the 45 degree
 row by 0.5 degrees in these runs, made before the divider's larger units
 and the trim DAC's half-step unit were added. In the CI run on commit
-d9ec469 it reads 47.8 degrees, with 52.2 and 58.1 degrees at tt and
+db7c3a8 it reads 48.3 degrees, with 52.2 and 58.1 degrees at tt and
 ss_cold. The cause of the difference was not analysed. Against the damping rule's 52 degrees, ff_hot at 0 pF
 misses at no load and at 10 uA (50.2 degrees), and tt at 100 pF and no
 load holds it by 0.1 degrees. The kick decays at every corner and load point,
-including 0 pF with no load, where the path could feed itself.
+including 0 pF with no load.
 
 Settled state at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~

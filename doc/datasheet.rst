@@ -93,7 +93,7 @@ Every start runs a new search.
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of the CI run on commit d9ec469,
+The figures come from the sign-off run of the CI run on commit db7c3a8,
 which the README's Results name: tt is 1.0 V and 27 C, ss_cold 0.9 V and -20 C, ff_hot 1.2 V and
 85 C, each with the passives' worst corner. "Extracted" means the drawn
 core from its extraction (capacitance only) and every other block as
@@ -112,9 +112,9 @@ schematic; "model" means the Verilog-A model fitted at that corner.
    * - Output after calibration
      - 0.9 to 1.2 V, 0 to 5 mA, 8 mismatch samples
      - 585 to 615 mV
-     - 598.0 to 602.7 mV
-     - 596.6 to 602.7 mV
-     - 597.6 to 606.1 mV
+     - 597.8 to 603.9 mV
+     - 595.5 to 603.1 mV
+     - 597.1 to 607.6 mV
      - accuracy, extracted
    * - Held code against the null
      - input difference over the step, 8 samples
@@ -162,30 +162,45 @@ schematic; "model" means the Verilog-A model fitted at that corner.
    * - Overshoot
      - 5 to 0.1 mA in 2 us, 100 pF
      - at most 150 mV
-     - 106.1 mV
-     - 86.6 mV
-     - 125.1 mV
+     - 104.6 mV
+     - 85.4 mV
+     - 123.5 mV
      - load_step, extracted
    * - Overshoot, no load capacitor
      - 5 to 0.1 mA in 2 us, 0 pF
      - at most 150 mV
-     - 113.4 mV
-     - 93.1 mV
-     - 133.4 mV
+     - 110.6 mV
+     - 91.0 mV
+     - 129.9 mV
      - load_step, extracted
+   * - Output after a release to no load
+     - 5 mA to 0 in 2 us, 0 pF, 1.2 V, 100 to 300 us after the release,
+       10 mismatch samples
+     - 585 to 615 mV (row at ss_cold)
+     - 598.8 to 603.4 mV
+     - 597.4 to 602.3 mV
+     - 601.8 to 607.6 mV
+     - release, extracted; tt and ff_hot from signoff sim, no row
+   * - Peak after that release
+     - same
+     -
+     - 780 to 835 mV
+     - 756 to 810 mV
+     - 799 to 865 mV
+     - release, extracted; tt and ff_hot from signoff sim
    * - Loop phase margin
      - 0 to 5 mA, 0 and 100 pF, transient path enabled
      - at least 40 deg
      - 69.2 deg
      - 71.5 deg
-     - 72.3 deg
+     - 73.2 deg
      - loop, extracted
    * - Inner (Miller) loop margin
      - 0 to 5 mA, 0 and 100 pF, transient path enabled
      - at least 45 deg
      - 52.2 deg
      - 58.1 deg
-     - 47.8 deg
+     - 48.3 deg
      - loop, extracted
    * - Quiescent current, analog
      - 1.0 V, no load
@@ -239,9 +254,9 @@ schematic; "model" means the Verilog-A model fitted at that corner.
    * - Model against transistors
      - calibrated output, 1 mA, mismatch sample 11
      - at most 5 mV
-     - 1.88 mV
-     - 1.59 mV
-     - 0.06 mV
+     - 1.55 mV
+     - 1.26 mV
+     - 0.43 mV
      - model_match, model and extracted
 
 The quiescent current is that of the analog blocks, since the controller
@@ -295,7 +310,7 @@ Integration notes
 
 - Hold EN low on supply ramps slower than 10 us until VIN has reached
   0.9 V. The search then never runs with a starved amplifier (the slow-ramp
-  case is 598.2 to 598.9 mV at the three corners, power_up_slow, extracted).
+  case is 601.4 mV at each of the three corners, power_up_slow, extracted).
 - Drive VREF from a source of 10 kohm or less. The pin draws no DC
   current, and the reference is filtered inside the core.
 - CLK must run at 100 kHz during the search. After READY the clock may

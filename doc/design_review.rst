@@ -429,3 +429,23 @@ findings that this release answers:
      - Minor
      - Both the idle reset edge and one settle period are dropped (D1).
      - ``power_up`` bench, row ``startup_time_phase``.
+
+After the fourth release
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Ref.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F1
+     - A 5 mA release to no load at 0 pF left a sample at ss_cold
+       oscillating.
+     - Blocks a row
+     - The rise detector sinks twice its push on cm from VOUT, so the push
+       cannot lift VOUT.
+     - Row ``release_no_load``.

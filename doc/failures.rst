@@ -926,3 +926,40 @@ depends on what it uses, and the scripts run in a virtual environment under
 on a clean clone with an empty HOME (``make test``: 48 tests; ``make
 power-up-plot SIM_FLAGS="-j 3"``: the plot written), and ``.ci/run`` now runs
 ``make test`` and the sign-off in that environment.
+
+Oscillation after a release to no load at 0 pF
+----------------------------------------------
+
+A 5 mA load released to no load in 2 us, with no load capacitor, at 1.2 V
+after calibration at 0.9 V (release bench at ss_cold, extracted core, 20
+samples, ``signoff sim ... release --corner ss_cold --samples 20``), threw
+two samples of the earlier transient path into a limit cycle. Sample 8
+(held code 20) peaked at 1289 mV and swung between about 0.5 and 1.2 V
+until its run stopped with a time step too small at 603 us. Sample 10 set
+off during the supply's rise to 1.2 V, still with no load, and stopped at
+254 us. The other 18 settled at 598.3 to 602.5 mV,
+but each peaked at 1026 to 1073 mV after the release.
+
+Cause: the rise detector's push on cm. A scratch copy of sample 8's run
+with the path's nodes saved shows the detector firing 0.5 us into the
+release and pushing cm to VIN within 2 us, with VOUT carried from 0.66 to
+1.02 V along with it, since at 0 pF and no load the Miller capacitor is
+most of VOUT's capacitance. The push fed itself through the detector's
+gate, and from then on cm stayed near VIN, the gate at 0.88 to 0.92 V, and
+VOUT swung at about 0.5 MHz with the fall detector answering each fall.
+
+Fix (first attempt): the rise side mirrors its push 1:2 into an NMOS that
+sinks from VOUT, so that the pair of plates loses charge while cm rises.
+In a scratch copy that placed the three new devices in a cell instanced
+after the divider, so that every earlier device kept its draw, samples 1
+to 10 settled at 598.5 to 602.5 mV and peaked at 746 to 793 mV; sample 8
+settled at 598.8 mV and sample 10 at 601.2 mV. Sample 8 also settled at
+27 C (599.1 mV), with 1.15 V (599.0 mV) and after a release from 1 mA
+(598.8 mV), scratch copies of its run. In the cell itself the new devices
+shift the draws of every block after the transient path. There, 10 samples
+at ss_cold settle at 597.4 to 602.3 mV and peak at 756 to 810 mV, and the
+same bench at tt and ff_hot reads 598.8 to 603.4 and 601.8 to 607.6 mV
+(``signoff sim ... release`` at each corner). The bench's timeline was then
+moved 100 us earlier (supply rise at 190 us, release at 300 us) to save run
+time; on the earlier path it still fails sample 8 (451 to 1090 mV in the
+window, peak 1289 mV) and sample 10 (stopped during the supply's rise).

@@ -59,9 +59,9 @@ xok ok xd VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xnk ok ok VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsk vout ok VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.4p ad=0.4p ps=3.4u pd=3.4u
 * 1:2. With no load and no load capacitor the Miller capacitor is most of VOUT's capacitance,
-* so a push on cm alone lifts VOUT with it and the rise detector answers its own push. Taking
-* twice the push out of VOUT leaves the two plates with a net loss of charge, so VOUT falls
-* while cm rises. Minimum length for speed, as xod.
+* so a push on cm alone would lift VOUT with it, and the rise detector would answer its own
+* push. Taking twice the push out of VOUT leaves the two plates with a net loss of charge, so
+* VOUT falls while cm rises. Minimum length for speed, as xod.
 
 * wire loads
 xw1 gu VSS cparasitic c=3f

@@ -35,7 +35,7 @@ model, the schematic or the extracted core. The datasheet is
                           |        |           |  |     class-B push path)                  |
                           |     trim_dac       |  +--> comparator --cmp--> cal_ctrl        divider
                           |     (V/R unit)     |                                          (beta 0.2)
-                          |                   cm <--- transient path <-- VOUT (class B)     |
+                          |                   cm <--- transient path <-> VOUT (class B)     |
                           +------------------------- fb ------------------------------------+
 
   ea_core (drawn) = ota + trim_dac + cal_switch + 10 pF Miller capacitor (VOUT to cm, switched to s1)
@@ -65,8 +65,8 @@ of soft start).
 ## Results
 
 Figures from the `signoff run signoff/meridian_trim.toml` of the CI run on
-commit d9ec469 (`.ci/run` in a clean clone with an empty HOME, 1199 s of
-rows on 8 cores, which ended SIGNOFF PASS with 37 of 37 rows and 4 of 4
+commit db7c3a8 (`.ci/run` in a clean clone with an empty HOME, 1704 s of
+rows on 8 cores, which ended SIGNOFF PASS with 38 of 38 rows and 4 of 4
 faults), with 100 pF unless stated. "Extracted" means that the drawn core
 was simulated from its extraction (capacitance only) inside the loop, with
 every other block as schematic. What is not built yet, and why, is in
@@ -80,17 +80,18 @@ every other block as schematic. What is not built yet, and why, is in
 | Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 602.0 mV | 601.8 mV | 604.6 mV | power_up, extracted |
 | Output when READY rises, 0 and 5 mA, four clock phases | 594 to 606 mV (own rows) | 601.0 to 601.9 mV | 598.5 to 601.7 mV | 600.5 to 604.2 mV | power_up, extracted |
 | Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 601.4 mV | 601.4 mV | 601.4 mV | power_up_slow, extracted |
-| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 598.0 to 602.7 mV | 596.6 to 602.7 mV | 597.6 to 606.1 mV | accuracy, extracted |
+| Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 597.8 to 603.9 mV | 595.5 to 603.1 mV | 597.1 to 607.6 mV | accuracy, extracted |
 | Held code against the best forced code, 8 samples | at most 1 LSB (own row, tt) | 0 to 1 | | | accuracy, extracted |
 | Input difference at the held code over that sample's step, 8 samples | within +/-0.6 (own row, tt) | -0.34 to 0.50 | | | accuracy, extracted |
-| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 110.7 to 134.0 mV | 104.4 to 128.4 mV | 93.7 to 119.6 mV | accuracy, extracted |
+| Excursion during the supply and load ramps, 8 samples | at most 150 mV (own row) | 92.1 to 114.6 mV | 84.5 to 111.4 mV | 85.0 to 116.9 mV | accuracy, extracted |
 | Line regulation at 1 mA | at most 15 mV/V | 0.03 mV/V | 0.20 mV/V | 2.76 mV/V | line, extracted |
 | Undershoot, 0.1 to 5 mA in 2 us | at most 150 mV | 104.7 mV | 121.6 mV | 88.6 mV | load_step, extracted |
-| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 106.1 mV | 86.6 mV | 125.1 mV | load_step, extracted |
+| Overshoot, 5 to 0.1 mA in 2 us | at most 150 mV | 104.6 mV | 85.4 mV | 123.5 mV | load_step, extracted |
 | Undershoot at 0 pF | at most 150 mV (own row) | 104.8 mV | 121.9 mV | 88.7 mV | load_step, extracted |
-| Overshoot at 0 pF | at most 150 mV (own row) | 113.4 mV | 93.1 mV | 133.4 mV | load_step, extracted |
-| Loop phase margin, ten load points, transient path enabled | at least 40 deg | 69.2 deg | 71.5 deg | 72.3 deg | loop, extracted |
-| Inner (Miller) loop margin, ten load points, transient path enabled | at least 45 deg (own row) | 52.2 deg | 58.1 deg | 47.8 deg | loop, extracted |
+| Overshoot at 0 pF | at most 150 mV (own row) | 110.6 mV | 91.0 mV | 129.9 mV | load_step, extracted |
+| Output 100 to 300 us after a 5 mA to no-load release in 2 us, 0 pF, 1.2 V, 10 samples | 585 to 615 mV (own row, ss_cold) | 598.8 to 603.4 mV | 597.4 to 602.3 mV | 601.8 to 607.6 mV | release, extracted; tt and ff_hot from `signoff sim`, no row |
+| Loop phase margin, ten load points, transient path enabled | at least 40 deg | 69.2 deg | 71.5 deg | 73.2 deg | loop, extracted |
+| Inner (Miller) loop margin, ten load points, transient path enabled | at least 45 deg (own row) | 52.2 deg | 58.1 deg | 48.3 deg | loop, extracted |
 | Ringing after a current kick, late against early, transient path enabled | at most 0.5 (own row) | 7.2e-6 | 3.6e-4 | 6.4e-5 | kick, extracted |
 | Bias current after 10 us and 1 ms ramps | at least 95% | 100% | 100% | 100% | bias_start, schematic |
 | Quiescent current, 1.0 V, no load, analog blocks | at most 16 uA (stretch 8 uA) | 4.78 uA, and 0.28 uA for the controller | | | quiescent, extracted; controller from the flow's power report (100 kHz, 1.2 V typical Liberty) |
@@ -103,15 +104,15 @@ every other block as schematic. What is not built yet, and why, is in
 | Push path at rest, 0 to 5 mA | at most 10 nA (own row) | 0.10 nA | 0.0004 nA | 3.4 nA | class_b, extracted |
 | Push path peak into the gate | at least 100 uA (own row) | 177.7 uA | 248.4 uA | 104.2 uA | class_b, extracted |
 | Transient path net current into cm at rest | at most 2 nA (own row) | 0.03 nA | 0.0001 nA | 1.46 nA | class_b, extracted |
-| Model against transistors, calibrated output, 1 mA, mismatch sample 11 | at most 5 mV | 1.88 mV | 1.59 mV | 0.06 mV | model_match, model and extracted |
+| Model against transistors, calibrated output, 1 mA, mismatch sample 11 | at most 5 mV | 1.55 mV | 1.26 mV | 0.43 mV | model_match, model and extracted |
 | Calibrated output of the model, same sample | 585 to 615 mV (own row) | 599.5 mV | 599.8 mV | 601.7 mV | model_match, model |
 | Calibration yield, 3,334 samples a corner, 0.9 to 1.2 V and 0 to 5 mA | 585 to 615 mV | 100% | 99.85% | 100% | make yield, model, before the half-step shift; 99.95% in all, at least 99.895% at 95% confidence (Yield record) |
 | Controller testbench, failed checks and unknown outputs after reset | 0 and 0 | 0 and 0 | | | controller_tb, RTL in Icarus |
 | Controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2998.9 and 0.125 ns | | | controller_flow, routed |
 | Controller routing and antenna violations | 0 | 0 | | | controller_flow, routed |
 
-The inner loop's 47.8 degrees at ff_hot (0 pF, no load) holds its row by
-less than 3 degrees, and at ss_cold and 5 mA the driver runs in triode with
+The inner loop's 48.3 degrees at ff_hot (0 pF, no load) holds its row by
+less than 3.5 degrees, and at ss_cold and 5 mA the driver runs in triode with
 s1 below the first stage's range (Compensation, "Inner margin at ss_cold
 and 5 mA"). Both belong to the driver, which is listed in
 `signoff/pending` for its redesign. The loop and kick benches enable the
@@ -240,10 +241,10 @@ controller and the model from source, draws the amplifier core
 (`signoff/meridian_trim.toml` and `signoff/ea_core.toml`) in the same Python
 environment, and prints the pending list.
 
-The CI run on commit d9ec469, in a clean clone beside a read-only copy of
+The CI run on commit db7c3a8, in a clean clone beside a read-only copy of
 the specification's lock and with an empty HOME, ended SIGNOFF PASS for
 each configuration (ea_core: lock, DRC, LVS, PEX, spec and faults;
-meridian_trim: lock, 37 of 37 spec items and 4 of 4 faults). `signoff run
+meridian_trim: lock, 38 of 38 spec items and 4 of 4 faults). `signoff run
 --release` was not run on this revision.
 
 Five planted faults, each a patch applied to a copy whose first lines say
@@ -266,24 +267,31 @@ the sign-off run, as no row reads them.
 
 | Bench | tt | ss_cold | ff_hot | All corners |
 |---|---|---|---|---|
-| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 733 s | 8 runs, 1313 s | 8 runs, 716 s | 2763 s |
-| bias_start | 2 runs, 5 s | 2 runs, 5 s | 2 runs, 5 s | 14 s |
-| class_b (five 62 us transients) | 1 run, 25 s | 1 run, 29 s | 1 run, 23 s | 76 s |
-| controller_flow (OpenROAD, two threads) | 1 run, 64 s | - | - | 64 s |
+| accuracy (640 us with calibration, then 7 operating points) | 8 runs, 1054 s | 8 runs, 1813 s | 8 runs, 938 s | 3805 s |
+| bias_start | 2 runs, 4 s | 2 runs, 5 s | 2 runs, 5 s | 14 s |
+| class_b (five 62 us transients) | 1 run, 29 s | 1 run, 34 s | 1 run, 28 s | 91 s |
+| controller_flow (OpenROAD, two threads) | 1 run, 67 s | - | - | 67 s |
 | controller_tb (Icarus) | 1 run, 1 s | - | - | 1 s |
-| divider | 200 runs, 33 s | 200 runs, 35 s | 200 runs, 33 s | 101 s |
-| drift (9 operating points, two temperature sweeps) | 1 run, 24 s | 1 run, 61 s | 1 run, 16 s | 101 s |
-| kick (path enabled at 2 us, kick at 30 us) | 10 runs, 250 s | 10 runs, 256 s | 10 runs, 264 s | 770 s |
-| line | 1 run, 49 s | 1 run, 49 s | 1 run, 53 s | 151 s |
-| load_step (100 and 0 pF) | 2 runs, 126 s | 2 runs, 125 s | 2 runs, 120 s | 371 s |
-| loop (four AC sweeps, path enabled) | 10 runs, 143 s | 10 runs, 163 s | 10 runs, 105 s | 411 s |
-| model_match (block fits, regulator and model) | 1 run, 65 s | 1 run, 64 s | 1 run, 57 s | 185 s |
-| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 610 s | 200 runs, 1012 s | 200 runs, 489 s | 2111 s |
-| power_up (260 us with calibration, four clock phases) | 11 runs, 583 s | 11 runs, 594 s | 11 runs, 564 s | 1741 s |
-| power_up_slow (1.3 ms ramp and calibration) | 1 run, 76 s | 1 run, 85 s | 1 run, 86 s | 247 s |
-| quiescent | 1 run, 49 s | - | - | 49 s |
-| trim | 1 run, 50 s | 1 run, 103 s | 1 run, 53 s | 205 s |
+| divider | 200 runs, 40 s | 200 runs, 24 s | 200 runs, 33 s | 97 s |
+| drift (9 operating points, two temperature sweeps) | 1 run, 23 s | 1 run, 76 s | 1 run, 18 s | 117 s |
+| kick (path enabled at 2 us, kick at 30 us) | 10 runs, 317 s | 10 runs, 341 s | 10 runs, 285 s | 943 s |
+| line | 1 run, 70 s | 1 run, 74 s | 1 run, 70 s | 214 s |
+| load_step (100 and 0 pF) | 2 runs, 147 s | 2 runs, 159 s | 2 runs, 155 s | 461 s |
+| loop (four AC sweeps, path enabled) | 10 runs, 160 s | 10 runs, 209 s | 10 runs, 147 s | 516 s |
+| model_match (block fits, regulator and model) | 1 run, 75 s | 1 run, 77 s | 1 run, 70 s | 222 s |
+| offset (two-point DC sweep; at ss_cold two temperature sweeps) | 200 runs, 663 s | 200 runs, 1139 s | 200 runs, 589 s | 2391 s |
+| power_up (260 us with calibration, four clock phases) | 11 runs, 831 s | 11 runs, 820 s | 11 runs, 822 s | 2473 s |
+| power_up_slow (1.3 ms ramp and calibration) | 1 run, 111 s | 1 run, 117 s | 1 run, 116 s | 344 s |
+| quiescent | 1 run, 54 s | - | - | 54 s |
+| release (602 us with calibration, 10 samples) | - | 10 runs, 1339 s | - | 1339 s |
+| trim | 1 run, 59 s | 1 run, 122 s | 1 run, 57 s | 238 s |
 
-The whole CI run took 1647 s: the build and tests, 58 s for
-`signoff/ea_core.toml`, and 1548 s for `signoff/meridian_trim.toml`, of
-which 348 s were the planted faults.
+The whole CI run took 2190 s: the build and tests, 68 s for
+`signoff/ea_core.toml`, and 2085 s for `signoff/meridian_trim.toml`, of
+which 380 s were the planted faults. That is over the 30 minutes that the
+architecture's Budgets give for simulation time. The release bench adds 1339 s
+of runs; the rest is the same benches taking 13 to 42% longer a run than
+in the CI run on commit d9ec469, on circuits that changed only by the
+release fix. One power_up and one accuracy run at tt took the same time
+with and without the fix's three devices (56.5 and 57.3 s, 99.7 and
+98.8 s, four runs at a time on an otherwise idle machine).
