@@ -951,8 +951,8 @@ VOUT swung at about 0.5 MHz with the fall detector answering each fall.
 Fix (first attempt): the rise side mirrors its push 1:2 into an NMOS that
 sinks from VOUT, so that the pair of plates loses charge while cm rises.
 In a scratch copy that placed the three new devices in a cell instanced
-after the divider, so that every earlier device kept its draw, samples 1
-to 10 settled at 598.5 to 602.5 mV and peaked at 746 to 793 mV; sample 8
+after the divider, so that every earlier device kept its draw (release
+bench at ss_cold, extracted core), samples 1 to 10 settled at 598.5 to 602.5 mV and peaked at 746 to 793 mV; sample 8
 settled at 598.8 mV and sample 10 at 601.2 mV. Sample 8 also settled at
 27 C (599.1 mV), with 1.15 V (599.0 mV) and after a release from 1 mA
 (598.8 mV), scratch copies of its run. In the cell itself the new devices
