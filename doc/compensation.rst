@@ -260,7 +260,10 @@ which drops 5 mA to no load in 2 us at 0 pF and 1.2 V after calibration at
 597.4 to 602.3 mV after a peak of 756 to 810 mV. Runs of the same bench at
 tt and ff_hot, 10 samples each and no row, read 598.8 to 603.4 and 601.8 to
 607.6 mV, with peaks of 780 to 835 and 799 to 865 mV (``signoff sim ...
-release`` at each corner, extracted core).
+release`` at each corner, extracted core). At ss_cold the same 10 samples
+settle at 597.2 to 603.1 mV with the supply left at 0.9 V (``--at
+vhigh=0.9``), and at 597.4 to 602.3 mV with 100 pF (``--at cload=1e-10``,
+peaks of 696 to 734 mV); neither is a row.
 
 Measured margins
 ----------------

@@ -959,7 +959,9 @@ settled at 598.8 mV and sample 10 at 601.2 mV. Sample 8 also settled at
 shift the draws of every block after the transient path. There, 10 samples
 at ss_cold settle at 597.4 to 602.3 mV and peak at 756 to 810 mV, and the
 same bench at tt and ff_hot reads 598.8 to 603.4 and 601.8 to 607.6 mV
-(``signoff sim ... release`` at each corner). The bench's timeline was then
+(``signoff sim ... release`` at each corner); at ss_cold it reads 597.2 to
+603.1 mV with the supply left at 0.9 V and 597.4 to 602.3 mV with 100 pF.
+The bench's timeline was then
 moved 100 us earlier (supply rise at 190 us, release at 300 us) to save run
 time; on the earlier path it still fails sample 8 (451 to 1090 mV in the
 window, peak 1289 mV) and sample 10 (stopped during the supply's rise).
