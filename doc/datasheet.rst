@@ -40,7 +40,8 @@ Ports
        and lets the divider discharge VOUT.
    * - READY
      - output
-     - High once the trim is held and the soft start has ended
+     - Marks the end of the clocked soft start and does not check the
+       output
 
 Operation
 ---------
@@ -77,12 +78,13 @@ sequence on CLK:
        held.
    * - Soft start
      - 7
-     - VOUT ramps to 0.6 V without overshoot.
+     - VOUT ramps toward 0.6 V without overshoot.
    * - Ready
      -
      - READY rises on the 16th clock edge after reset is released (150 to
        160 us after it, by the clock's phase), and enables the
-       transient path that catches fast load steps.
+       transient path that catches fast load steps. READY marks the end of
+       the clocked soft start and does not check the output.
 
 The code is held until EN falls or VIN drops below the reset threshold.
 Every start runs a new search.
@@ -125,7 +127,7 @@ schematic; "model" means the Verilog-A model fitted at that corner.
      - accuracy, extracted
    * - Start-up time
      - 10 us supply ramp to output within 1%, worst clock phase, 0 and
-       5 mA
+       5 mA, devices without mismatch
      - at most 200 us
      - 174.2 us
      - 180.8 us
@@ -139,7 +141,7 @@ schematic; "model" means the Verilog-A model fitted at that corner.
      - 604.6 mV
      - power_up, extracted
    * - Line regulation
-     - 1 mA
+     - DC, 1 mA
      - at most 15 mV/V
      - 0.03 mV/V
      - 0.20 mV/V
@@ -259,6 +261,14 @@ schematic; "model" means the Verilog-A model fitted at that corner.
      - 0.43 mV
      - model_match, model and extracted
 
+With mismatch, a sample at ss_cold was still far below 0.6 V when READY
+rose and took longer than 200 us to come within 1% (one of 30 samples in a
+scratch run of the power_up deck with mismatch, 1 mA, 100 pF, extracted
+core, no row).
+
+The line regulation is a DC figure. The present driver passes a large part
+of a fast supply step to the output.
+
 The quiescent current is that of the analog blocks, since the controller
 runs in simulation as compiled RTL and draws nothing there. Add the
 controller's 0.28 uA, which the flow's power report gives at the typical
@@ -313,6 +323,8 @@ Integration notes
   case is 601.4 mV at each of the three corners, power_up_slow, extracted).
 - Drive VREF from a source of 10 kohm or less. The pin draws no DC
   current, and the reference is filtered inside the core.
+- VREF must have reached its value before the search starts (three clock
+  periods after the reset releases). Hold EN low until it has.
 - CLK must run at 100 kHz during the search. After READY the clock may
   stop, and the code is held.
 - Place no capacitor on VOUT beyond 100 pF. The loop is compensated inside

@@ -449,3 +449,10 @@ After the fourth release
      - The rise detector sinks twice its push on cm from VOUT, so the push
        cannot lift VOUT.
      - Row ``release_no_load``.
+   * - F2
+     - READY read as regulation; no time set for VREF; supply rows called
+       only unbuilt.
+     - Minor
+     - Documents now say READY checks no output, VREF precedes the search,
+       and the driver misses both supply rows.
+     - Scratch runs named in the commit.

@@ -48,10 +48,10 @@ model, the schematic or the extracted core. The datasheet is
 | VIN | supply | 0.9 to 1.2 V |
 | VSS | supply | ground |
 | VOUT | output | 0.6 V, 0 to 5 mA, 0 to 100 pF |
-| VREF | input | 120 mV reference, driven through 10 kohm |
+| VREF | input | 120 mV reference, driven through 10 kohm. VREF must have reached its value before the search starts (three clock periods after the reset releases). Hold EN low until it has. |
 | CLK | input | 100 kHz calibration clock |
 | EN | input | High to run. Low resets the controller, turns the pass device off and lets the divider discharge VOUT. On supply ramps slower than 10 us, EN must stay low until VIN has reached 0.9 V, so that the search never runs with a starved amplifier. |
-| READY | output | High once calibration is done and the soft start has ended (on the 16th clock edge after reset is released, 150 to 160 us after it by the clock's phase). It also enables the transient path. |
+| READY | output | Marks the end of the clocked soft start, on the 16th clock edge after reset is released (150 to 160 us after it by the clock's phase), and does not check the output. It also enables the transient path. |
 
 The power-on reset releases about 5 us after VIN passes 0.74 V (tt) with the
 bias running and EN high. The first stage settles with both inputs on VREF
@@ -74,11 +74,11 @@ every other block as schematic. What is not built yet, and why, is in
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Output after start-up (regulates) | 585 to 615 mV | 601.4 mV | 601.4 mV | 601.4 mV | power_up, extracted |
-| Start-up time, later of READY and output within 1% | at most 200 us | 165.0 us | 175.0 us | 165.0 us | power_up, extracted |
-| Start-up time over the clock's phase, 0 and 5 mA | at most 200 us (own row) | 170.8 to 174.2 us | 171.2 to 180.8 us | 161.2 to 170.8 us | power_up at three clock delays, extracted |
+| Output after start-up (regulates), devices without mismatch | 585 to 615 mV | 601.4 mV | 601.4 mV | 601.4 mV | power_up, extracted |
+| Start-up time, later of READY and output within 1%, devices without mismatch | at most 200 us | 165.0 us | 175.0 us | 165.0 us | power_up, extracted |
+| Start-up time over the clock's phase, 0 and 5 mA, devices without mismatch | at most 200 us (own row) | 170.8 to 174.2 us | 171.2 to 180.8 us | 161.2 to 170.8 us | power_up at three clock delays, extracted |
 | Output peak after enable, 0 and 100 pF | at most 660 mV (own row) | 602.0 mV | 601.8 mV | 604.6 mV | power_up, extracted |
-| Output when READY rises, 0 and 5 mA, four clock phases | 594 to 606 mV (own rows) | 601.0 to 601.9 mV | 598.5 to 601.7 mV | 600.5 to 604.2 mV | power_up, extracted |
+| Output when READY rises, 0 and 5 mA, four clock phases, devices without mismatch | 594 to 606 mV (own rows) | 601.0 to 601.9 mV | 598.5 to 601.7 mV | 600.5 to 604.2 mV | power_up, extracted |
 | Output after a 1 ms ramp, EN held to 0.9 V | 585 to 615 mV (own row) | 601.4 mV | 601.4 mV | 601.4 mV | power_up_slow, extracted |
 | Output after calibration, 0.9 to 1.2 V, 0 to 5 mA, 8 samples | 585 to 615 mV | 597.8 to 603.9 mV | 595.5 to 603.1 mV | 597.1 to 607.6 mV | accuracy, extracted |
 | Held code against the best forced code, 8 samples | at most 1 LSB (own row, tt) | 0 to 1 | | | accuracy, extracted |
@@ -110,6 +110,11 @@ every other block as schematic. What is not built yet, and why, is in
 | Controller testbench, failed checks and unknown outputs after reset | 0 and 0 | 0 and 0 | | | controller_tb, RTL in Icarus |
 | Controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2998.9 and 0.125 ns | | | controller_flow, routed |
 | Controller routing and antenna violations | 0 | 0 | | | controller_flow, routed |
+
+With mismatch, a sample at ss_cold was still far below 0.6 V when READY
+rose and took longer than 200 us to come within 1% (one of 30 samples in a
+scratch run of the power_up deck with mismatch, 1 mA, 100 pF, extracted
+core, no row).
 
 The inner loop's 48.3 degrees at ff_hot (0 pF, no load) holds its row by
 less than 3.5 degrees, and at ss_cold and 5 mA the driver runs in triode with
